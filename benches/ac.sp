@@ -1,0 +1,43 @@
+* ac: differential gain of the Gull-Tail macro, electrodes through 2 x 10 kOhm, 2 pF MiM on OUT.
+* Also the operating point that the small-signal benches share: the gigaohm inputs must sit at
+* VREF (vin_err_mv), found with .nodeset and a gmin far below the pseudo-resistors' conductance.
+.include $ROOT/design/gt_chan.spice
+.include $ROOT/design/gulltail.spice
+.include $ROOT/benches/harness.spice
+.option gmin=1e-18
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+Vsup vsup 0 {vdd}
+Xref vsup ibias mcu_ibias
+* electrodes: common mode 0.9 V, differential ac 1 V (+-0.5 V), each through 10 kOhm
+Vp ep 0 dc 0.9 ac 0.5
+Vn en 0 dc 0.9 ac 0.5 180
+Rp ep elp 10k
+Rn en eln 10k
+* logic inputs through a 1 kOhm source resistance: awake, fast-settle switches open (run mode)
+Vpd pds 0 0
+Rpd pds pd 1k
+Vfs fss 0 0
+Rfs fss fs 1k
+Xdut vdd 0 elp eln out vref ibias pd fs gulltail
+* the ADC's sampling capacitor: 2 pF MiM
+XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
+.nodeset v(xdut.xch.inn)={0.389*vdd} v(xdut.xch.inp)={0.389*vdd} v(xdut.mid)={0.389*vdd} v(out)={0.389*vdd} v(vref)={0.389*vdd}
+.control
+set num_threads=1
+op
+let vin_err_mv = 1000*abs(v(xdut.xch.inn)-v(vref))
+if 1000*abs(v(xdut.xch.inp)-v(vref)) > vin_err_mv
+  let vin_err_mv = 1000*abs(v(xdut.xch.inp)-v(vref))
+end
+let vref_v = v(vref)
+let out_v = v(out)
+print vin_err_mv vref_v out_v
+ac dec 20 1 1meg
+let gdb = db(v(out))
+meas ac gain_min_db min gdb from=20 to=2k
+meas ac gain_max_db max gdb from=20 to=2k
+meas ac gain_100_db find gdb at=100
+meas ac gain_2_db find gdb at=2
+.endc
+.end

@@ -1,0 +1,56 @@
+* function: the whole Gull-Tail macro on transistors with the wake-up sequencer gt_seq acting
+* (Icarus through d_cosim). PD is high from 0 to 100 us, so INP and INN start at their power-down
+* values (OUT and VREF pulled to VSS, the switches closed), not at VREF; CLK32 runs from t = 0.
+* After PD falls, gt_seq holds FS for 16 CLK32 rising edges (457 to 488 us), then releases it.
+* A 1 kHz, 2 mVpp differential burst runs from 4.1 ms (4 ms after enable) to the end at 6.1 ms.
+* benches/function.py (post) prints settle_err_mv, the largest |OUT - VREF| from 1 ms to 4 ms
+* after enable (1.1 to 4.1 ms), gain_db of the burst, and |INP - VREF| and |INN - OUT| 1 us
+* before the switches open.
+.include $ROOT/design/gt_chan.spice
+.include $ROOT/design/gulltail.spice
+.include $ROOT/benches/harness.spice
+.option gmin=1e-18
+.param vdd=1.8
+.param tclk={1/32768}
+Vdd vdd 0 {vdd}
+Vsup vsup 0 {vdd}
+Xref vsup ibias mcu_ibias
+* electrodes at 0.9 V common mode through 10 kOhm; the burst: +-0.5 mV a side from 4.1 ms
+Vp ep 0 sin(0.9 0.5m 1k 4.1m)
+Vn en 0 sin(0.9 -0.5m 1k 4.1m)
+Rp ep elp 10k
+Rn en eln 10k
+* PD and CLK32 from the MCU: 20 ns edges through 1 kOhm
+Vpd pds 0 pwl(0 {vdd} 100u {vdd} 100.02u 0)
+Rpd pds pd 1k
+Vclk clks 0 pulse(0 {vdd} 0 20n 20n {tclk/2-20n} {tclk})
+Rclk clks clk 1k
+* gt_seq: input vector [pd clk], output vector [ready fs]; bridges with 20 ns edges
+.model seq_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=10n fall_delay=10n)
+Aadc [pd clk] [d_pd d_clk] seq_adc
+.model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gt_seq_cosim.vvp"]
+Aseq [d_pd d_clk] [d_ready d_fs] seq_vlog
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20n t_fall=20n)
+Adac [d_ready d_fs] [readys fss] seq_dac
+* the sequencer's output drive: 1 kOhm, as a standard cell's output resistance
+Rfs fss fs 1k
+Rrdy readys ready 1k
+Crdy ready 0 5f
+Xdut vdd 0 elp eln out vref ibias pd fs gulltail
+XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vref) v(fs) v(pd) v(ep) v(en) v(xdut.xch.inn) v(xdut.xch.inp)
+tran 1u 6.1m 0 5u
+let vout = v(out)
+let vref = v(vref)
+let fs = v(fs)
+let pd = v(pd)
+let vin = v(ep) - v(en)
+let inn = v(xdut.xch.inn)
+let inp = v(xdut.xch.inp)
+wrdata function.dat vout vref fs pd vin inn inp
+.endc
+.end

@@ -1,0 +1,110 @@
+* loop: stability of the two feedback loops on transistors, by Middlebrook's voltage and current
+* injection (Tv from a series source, Ti from a shunt current; T = (Tv Ti - 1)/(Tv + Ti + 2)).
+*  - amplifier loop, injected between OA (the OTA output, with the 2 pF MiM of the ADC) and FB (Cf,
+*    gt_pr and gt_fs of the inverting side): fast-settle switches open (run, beta ~ 1/107) and
+*    closed (settle, beta ~ 1, OUT also loaded by Cin through the switch and 10 kOhm);
+*  - reference follower gt_buf, injected between its out and fb: run mode with no second channel,
+*    and fast-settle mode with a second channel's in+ network (10 kOhm + 20 pF) on VREF as well.
+* The macro is wired as in gulltail.spice, with the two loops opened at the injection sources.
+* benches/loop.py (post) takes the least phase margin over every unity crossing and prints the
+* gain margins.
+.include $ROOT/design/gt_chan.spice
+.include $ROOT/benches/harness.spice
+.option gmin=1e-18
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+Vsup vsup 0 {vdd}
+Xref vsup ibias mcu_ibias
+Vp ep 0 0.9
+Vn en 0 0.9
+Rp ep elp 10k
+Rn en eln 10k
+Vpd pds 0 0
+Rpd pds pd 1k
+Vfs fss 0 0
+Rfs fss fs 1k
+* gulltail, opened
+XBIAS vdd 0 ibias pd ib_ota ib_buf ib_spare gt_bias
+XDIV vdd 0 pd raw gt_div
+XPRM mid raw gt_pr
+XFSM mid raw raw fs vdd 0 gt_fs
+XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
+XBUF vdd 0 mid vfb vref ib_buf pd gt_buf
+XCH vdd 0 elp eln oa fb vref ib_ota fs pd gt_chan
+Cw_vref vref 0 20f
+XCL oa 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
+* amplifier loop break: v(fb) - v(oa) = va; ia into fb
+Va fb oa 0 ac 0
+Ia 0 fb 0 ac 0
+* reference loop break: v(vfb) - v(vref) = vb; ib into vfb
+Vb vfb vref 0 ac 0
+Ib 0 vfb 0 ac 0
+* second channel's in+ network on VREF, connected for the loaded case only
+Rch2 vref ch2 1e15
+XCH2 ch2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=100 mult=100
+.nodeset v(xch.inn)={0.389*vdd} v(xch.inp)={0.389*vdd} v(mid)={0.389*vdd} v(oa)={0.389*vdd} v(vref)={0.389*vdd}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* 1. run mode, amplifier loop
+op
+alter va ac = 1
+ac dec 40 10 100meg
+let tv = -v(oa)/v(fb)
+alter va ac = 0
+alter ia ac = 1
+ac dec 40 10 100meg
+let ti = i(va)/(1 - i(va))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_run.dat t_re t_im
+alter ia ac = 0
+* 2. settle mode, amplifier loop
+alter vfs dc = {vdd}
+op
+alter va ac = 1
+ac dec 40 10 100meg
+let tv = -v(oa)/v(fb)
+alter va ac = 0
+alter ia ac = 1
+ac dec 40 10 100meg
+let ti = i(va)/(1 - i(va))
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_settle.dat t_re t_im
+alter ia ac = 0
+* 3. reference loop, run mode, one channel
+alter vfs dc = 0
+op
+alter vb ac = 1
+ac dec 40 10 100meg
+let tv = -v(vref)/v(vfb)
+alter vb ac = 0
+alter ib ac = 1
+ac dec 40 10 100meg
+let ti = i(vb)/(1 - i(vb))
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_ref_light.dat t_re t_im
+alter ib ac = 0
+* 4. reference loop, fast-settle mode, second channel's in+ network on VREF
+alter vfs dc = {vdd}
+alter rch2 = 10k
+op
+alter vb ac = 1
+ac dec 40 10 100meg
+let tv = -v(vref)/v(vfb)
+alter vb ac = 0
+alter ib ac = 1
+ac dec 40 10 100meg
+let ti = i(vb)/(1 - i(vb))
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_ref_heavy.dat t_re t_im
+.endc
+.end

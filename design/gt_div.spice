@@ -1,0 +1,29 @@
+* gt_div: supply divider of Gull-Tail, RAW = 7/18 VDD (0.7 V at 1.8 V), ~1.8 MOhm (1 uA).
+* Eighteen equal res_high_po units (0.35 x 100 um, ~95 kOhm each at 325 Ohm/sq) in one
+* orientation, so the ratio holds over process and temperature; 11 above RAW, 7 below.
+* A series PMOS (on when pd = 0) opens the divider in power-down; RAW then falls to vss.
+* Ports: vdd vss pd raw
+.subckt gt_div vdd vss pd raw
+* power-down switch: 2/0.15 pfet, Ron ~ 10 kOhm against 1.8 MOhm: ratio error 0.2% (1.5 mV)
+XSW top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRU1 top u1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU2 u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU3 u2 u3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU4 u3 u4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU5 u4 u5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU6 u5 u6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU7 u6 u7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU8 u7 u8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU9 u8 u9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU10 u9 u10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRU11 u10 raw vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD1 raw d1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD2 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD3 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD4 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD5 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD6 d5 d6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRD7 d6 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* estimated wire load on RAW: ~50 um of met1 to the MID filter
+Cw_raw raw vss 8f
+.ends gt_div
