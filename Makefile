@@ -41,7 +41,7 @@ $(RTL_DIR):
 # ngspice's control language); it prints seq_ok = 1 when every check passed.
 check-seq-cosim: $(RTL_VVP)
 	ROOT='$(ROOT)' $(NGSPICE) -b benches/seq_cosim_check.sp > $(RTL_DIR)/seq_cosim_check.log 2>&1
-	@grep -E '^(fs_fall_us|ready_after_us|seq_ok) = ' $(RTL_DIR)/seq_cosim_check.log
+	@grep -E '^(fs_fall_us|fs_after_us|ready_after_us|seq_ok) = ' $(RTL_DIR)/seq_cosim_check.log
 	@grep -q '^seq_ok = 1' $(RTL_DIR)/seq_cosim_check.log
 
 .PHONY: clean

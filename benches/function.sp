@@ -10,7 +10,6 @@
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
 .option gmin=1e-18
-.param vdd=1.8
 .param tclk={1/32768}
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}

@@ -11,7 +11,6 @@
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/benches/harness.spice
 .option gmin=1e-18
-.param vdd=1.8
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias
@@ -24,13 +23,14 @@ Rpd pds pd 1k
 Vfs fss 0 0
 Rfs fss fs 1k
 * gulltail, opened
-XBIAS vdd 0 ibias pd ib_ota ib_buf ib_spare gt_bias
+XBIAS vdd 0 ibias pd ib_ota ib_buf ib_spare ib_fs gt_bias
+XRAMP vdd 0 fs ib_fs fsg gt_ramp
 XDIV vdd 0 pd raw gt_div
 XPRM mid raw gt_pr
-XFSM mid raw raw fs vdd 0 gt_fs
+XFSM mid raw raw fsg vdd 0 gt_fs
 XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd 0 mid vfb vref ib_buf pd gt_buf
-XCH vdd 0 elp eln oa fb vref ib_ota fs pd gt_chan
+XCH vdd 0 elp eln oa fb vref ib_ota fsg pd gt_chan
 Cw_vref vref 0 20f
 XCL oa 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 * amplifier loop break: v(fb) - v(oa) = va; ia into fb
@@ -49,6 +49,8 @@ set wr_singlescale
 set wr_vecnames
 * 1. run mode, amplifier loop
 op
+let vddv = v(vdd)
+set vddval = "$&vddv"
 alter va ac = 1
 ac dec 40 10 100meg
 let tv = -v(oa)/v(fb)
@@ -62,7 +64,7 @@ let t_im = imag(t)
 wrdata loop_run.dat t_re t_im
 alter ia ac = 0
 * 2. settle mode, amplifier loop
-alter vfs dc = {vdd}
+alter vfs dc = $vddval
 op
 alter va ac = 1
 ac dec 40 10 100meg
@@ -92,7 +94,7 @@ let t_im = imag(t)
 wrdata loop_ref_light.dat t_re t_im
 alter ib ac = 0
 * 4. reference loop, fast-settle mode, second channel's in+ network on VREF
-alter vfs dc = {vdd}
+alter vfs dc = $vddval
 alter rch2 = 10k
 op
 alter vb ac = 1

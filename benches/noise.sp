@@ -10,7 +10,6 @@
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
 .option gmin=1e-18
-.param vdd=1.8
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias
@@ -28,6 +27,8 @@ XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 .control
 set num_threads=1
 op
+let vddv = v(vdd)
+set vddval = "$&vddv"
 let vin_err_mv = 1000*abs(v(xdut.xch.inn)-v(vref))
 if 1000*abs(v(xdut.xch.inp)-v(vref)) > vin_err_mv
   let vin_err_mv = 1000*abs(v(xdut.xch.inp)-v(vref))
@@ -43,12 +44,14 @@ if noise2.vn_out_uvrms > vn_outref_uvrms
 end
 print noise2.vn_out_uvrms vn_outref_uvrms vn_in_uvrms
 * settle mode: switches closed
-alter vfs dc = {vdd}
+alter vfs dc = $vddval
 op
 noise v(xdut.xch.inn,eln) vp dec 10 1 100meg
-let vfz_n = onoise_total
+set vfzn = "$&onoise_total"
 noise v(xdut.xch.inp,elp) vp dec 10 1 100meg
-let vfz_p = onoise_total
+set vfzp = "$&onoise_total"
+let vfz_n = $vfzn
+let vfz_p = $vfzp
 let frozen_out_mvrms = 1000*100*sqrt(vfz_n^2 + vfz_p^2)
 let frozen_in_uvrms = 1000*frozen_out_mvrms/100
 print frozen_out_mvrms frozen_in_uvrms

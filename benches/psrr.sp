@@ -6,7 +6,6 @@
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
 .option gmin=1e-18
-.param vdd=1.8
 Vdd vdd 0 dc {vdd} ac 0
 * the MCU's reference stays on its own quiet supply: only the macro's VDD pin carries the ripple
 Vsup vsup 0 {vdd}

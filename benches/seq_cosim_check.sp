@@ -2,7 +2,8 @@
 
 * 1.8 V logic; CLK32 at 32.768 kHz, first rising edge at t = 0; PD falls at 100 us.
 * Expected: FS falls on the 16th CLK32 rising edge after PD falls, the edge at
-* 19 periods = 579.8 us, so 479.8 us after PD (any release gives 457..488 us).
+* 19 periods = 579.8 us, so 479.8 us after PD (any release gives 457..488 us);
+* READY rises on the 32nd, at 35 periods = 1068.1 us, 968.1 us after PD (945..977 us).
 .param vdd=1.8
 .param tclk={1/32768}
 
@@ -36,7 +37,7 @@ set num_threads=1
 * runs the .vvp, then the previous one is restored.
 set here = "`pwd`"
 cd "$ROOT"
-tran 0.1u 700u
+tran 0.1u 1100u
 cd "$here"
 * Times at mid-supply; td skips the start-up of d_cosim's outputs at t = 0.
 meas tran t_pd_fall when v(pd)=0.9 fall=1
@@ -45,14 +46,17 @@ meas tran t_ready_rise when v(ready)=0.9 rise=1 td=1u
 * Safe state while PD is high and while the count runs; released state at the end.
 meas tran fs_min_wake min v(fs) from=1u to=450u
 meas tran ready_max_wake max v(ready) from=1u to=450u
-meas tran fs_end find v(fs) at=690u
-meas tran ready_end find v(ready) at=690u
+meas tran ready_max_ramp max v(ready) from=1u to=900u
+meas tran fs_end find v(fs) at=1090u
+meas tran ready_end find v(ready) at=1090u
 let fs_fall_us = t_fs_fall*1e6
 let ready_after_us = (t_ready_rise-t_pd_fall)*1e6
+let fs_after_us = (t_fs_fall-t_pd_fall)*1e6
 print fs_fall_us
+print fs_after_us
 print ready_after_us
 * 'gt' and 'lt', not '>' and '<': those redirect output in the control language.
-let seq_ok = (fs_min_wake gt 1.7) and (ready_max_wake lt 0.1) and (fs_end lt 0.1) and (ready_end gt 1.7) and (ready_after_us gt 457) and (ready_after_us lt 489)
+let seq_ok = (fs_min_wake gt 1.7) and (ready_max_wake lt 0.1) and (fs_end lt 0.1) and (ready_end gt 1.7) and (ready_max_ramp lt 0.1) and (fs_after_us gt 457) and (fs_after_us lt 489) and (ready_after_us gt 945) and (ready_after_us lt 978)
 print seq_ok
 .endc
 .end

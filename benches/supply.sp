@@ -7,7 +7,6 @@
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
 .option gmin=1e-18
-.param vdd=1.8
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibs mcu_ibias

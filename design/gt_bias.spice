@@ -3,11 +3,12 @@
 * (MN0 under MC0, common gate g): the long bottom device sets the current, the wide top device
 * holds the bottom one's drain at ~0.15 V, so each output (MNk under MCk, same gate) is a cascoded
 * sink whose cascode bias is made from IBIAS itself: no self-biased loop, no start-up state.
-* Ports: vdd vss ibias pd ib_ota ib_buf ib_spare (outputs sink current from the blocks' ib pins).
-*   ib_ota 1 uA, ib_buf 0.5 uA, ib_spare 1 uA (second channel; sinks nothing while unconnected).
+* Ports: vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs (outputs sink current from the blocks' ib pins).
+*   ib_ota 1 uA, ib_buf 0.5 uA, ib_spare 1 uA (second channel; sinks nothing while unconnected),
+*   ib_fs 0.1 uA (gt_ramp: the slope of the fast-settle switches' gate ramp).
 *   pd = 1: IBIAS blocked by the series switch MS (< 5 nA), g pulled to vss: every output off.
 * Junction areas: ad = as = 0.29 um x w, pd = ps = 2 (w + 0.29) um.
-.subckt gt_bias vdd vss ibias pd ib_ota ib_buf ib_spare
+.subckt gt_bias vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs
 * pdb = not pd
 XPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -26,8 +27,12 @@ XMC2 ib_buf g s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 * ib_spare: 1:1, for the second channel's OTA
 XMN3 s3 g vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3 ib_spare g s3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ib_fs: 1:9.5 (bottom 0.42/8, W/L 0.0525 against 0.5; top 1.68/1 keeps the 32x self-cascode
+* ratio): ~105 nA
+XMN4 s4 g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC4 ib_fs g s4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * power-down: g to vss
 XPD1 g pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire load: the gate line g across the three mirrors, ~100 um of met1
+* estimated wire load: the gate line g across the four mirrors, ~100 um of met1
 Cw_g g vss 15f
 .ends gt_bias

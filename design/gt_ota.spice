@@ -48,6 +48,12 @@ XMAR g5r cn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * booster loads: one PMOS unit each (0.25 uA)
 XMBL g5l vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBR g5r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* booster compensation: 2 MiM units (400 fF) on each booster output. The booster loop (cn -> MAR ->
+* g5r -> M5R -> cn) has two integrating nodes, g5r and cn (Cc on it): without Cb its ~15 MHz pole
+* pair peaked the settle-mode loop gain above 0 dB (loop bench). Cb puts the booster's own pole
+* first: booster unity gain ~ gm_MA / (2 pi Cb) ~ 3 MHz, still ~3x boost at the 0.75 MHz crossing.
+XCBL g5l vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=2 mult=2
+XCBR g5r vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=2 mult=2
 
 * ---- second stage: NMOS common source, 3 uA; gm2 ~ 80 uS sets the non-dominant pole with
 * the 2 pF load. M6 6/0.5 keeps Vgs ~ 0.6 V so o1 stays 0.2 V above cn.
