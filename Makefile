@@ -49,3 +49,33 @@ clean::
 	rm -rf $(RTL_DIR)
 
 # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Tests of the measurements (gulltail/) on tests/cases/
+# ---------------------------------------------------------------------------
+PYTHON ?= python3
+
+.PHONY: test
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------------------
+# Main job: the whole circuit at tt, wake-up and amplification, with the
+# sequencer acting (signoff's function bench, no mismatch samples), its
+# figures and a plot of the wake-up in build/run/function_tt.png
+# ---------------------------------------------------------------------------
+RUN_DIR := build/run
+
+.PHONY: run
+run: rtl
+	signoff sim signoff/gulltail.toml function --corner tt --samples 0 --out $(RUN_DIR)/sim
+	$(PYTHON) docs/plots.py function $(RUN_DIR)/sim/spec/function/tt/function.dat $(RUN_DIR)/function_tt.png
+
+clean::
+	rm -rf $(RUN_DIR)
+
+# Datasheet plots (committed in docs/): ac and function benches at tt, schematic
+.PHONY: plots
+plots: rtl
+	signoff sim signoff/gulltail.toml ac function --corner tt --samples 0 --out $(RUN_DIR)/plots
+	$(PYTHON) docs/plots.py ac $(RUN_DIR)/plots/spec/ac/tt/ac.dat docs/ac_tt.png
+	$(PYTHON) docs/plots.py function $(RUN_DIR)/plots/spec/function/tt/function.dat docs/function_tt.png

@@ -24,6 +24,8 @@ XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 .nodeset v(xdut.xch.inn)={0.389*vdd} v(xdut.xch.inp)={0.389*vdd} v(xdut.mid)={0.389*vdd} v(out)={0.389*vdd} v(vref)={0.389*vdd}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vin_err_mv = 1000*abs(v(xdut.xch.inn)-v(vref))
 if 1000*abs(v(xdut.xch.inp)-v(vref)) > vin_err_mv
@@ -38,5 +40,7 @@ meas ac gain_min_db min gdb from=20 to=2k
 meas ac gain_max_db max gdb from=20 to=2k
 meas ac gain_100_db find gdb at=100
 meas ac gain_2_db find gdb at=2
+let gph = 180/pi*cph(v(out))
+wrdata ac.dat gdb gph
 .endc
 .end

@@ -3,9 +3,15 @@
 * resistors are in the circuit and counted. The input is ELP alone (gain 100 from each electrode).
 * Second part, settle mode (FS = 1): the noise that the switches freeze on Cin at release. ngspice
 * has no periodic noise analysis and its devices are silent in transient, so this is an estimate
-* from .noise: the voltage noise across each Cin (between the electrode plate and the OTA input),
-* integrated from 1 Hz to 100 MHz with the switches closed (an upper bound: a soft release filters
-* part of it), times Cin/Cf = 100 at OUT, the two sides added in power.
+* from .noise: the spectrum of the differential voltage on the two Cin, (INP - ELP) - (INN - ELN),
+* with the switches closed (VREF's noise is common to both and cancels) is written to frozen.dat,
+* and benches/noise.py (gulltail.frozen) filters it by the release: a switch stops following once
+* R_on Cin exceeds the time its resistance takes to grow one e-fold, t_e = n kT/q / (slope of its
+* gate ramp), so the frozen part is the spectrum through one pole at 1/(2 pi t_e), plus kT/Cin for
+* each switch; noise slower than the settle window stays at the OTA's input after release and
+* cancels. The ramp slope comes from a transient of a second gt_bias and gt_ramp (with three gt_fs
+* as load) in this deck. frozen_hard_out_mvrms is the same spectrum unfiltered to 100 MHz.
+* Edq/Edq2 are noiseless probes of the bench (a sum of two differences), not part of the macro.
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
@@ -23,9 +29,24 @@ Vfs fss 0 0
 Rfs fss fs 1k
 Xdut vdd 0 elp eln out vref ibias pd fs gulltail
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
+* the gate ramp alone, for its slope: a second bias block and ramp, loaded by three switches at VREF
+Xref2 vsup ibias2 mcu_ibias
+XB2 vdd 0 ibias2 0 b2_ota b2_buf b2_spare b2_fs gt_bias
+XR2 vdd 0 fs2 b2_fs g2 gt_ramp
+Vfs2 fs2s 0 pwl(0 {vdd} 20u {vdd} 20.02u 0)
+Rfs2 fs2s fs2 1k
+Vr2 r2 0 {0.389*vdd}
+* probe: v(dq) = (INP - ELP) - (INN - ELN)
+Edq dq1 0 xdut.xch.inp elp 1
+Edq2 dq dq1 eln xdut.xch.inn 1
+XS21 r2 r2 r2 g2 vdd 0 gt_fs
+XS22 r2 r2 r2 g2 vdd 0 gt_fs
+XS23 r2 r2 r2 g2 vdd 0 gt_fs
 .nodeset v(xdut.xch.inn)={0.389*vdd} v(xdut.xch.inp)={0.389*vdd} v(xdut.mid)={0.389*vdd} v(out)={0.389*vdd} v(vref)={0.389*vdd}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
@@ -46,14 +67,13 @@ print noise2.vn_out_uvrms vn_outref_uvrms vn_in_uvrms
 * settle mode: switches closed
 alter vfs dc = $vddval
 op
-noise v(xdut.xch.inn,eln) vp dec 10 1 100meg
-set vfzn = "$&onoise_total"
-noise v(xdut.xch.inp,elp) vp dec 10 1 100meg
-set vfzp = "$&onoise_total"
-let vfz_n = $vfzn
-let vfz_p = $vfzp
-let frozen_out_mvrms = 1000*100*sqrt(vfz_n^2 + vfz_p^2)
-let frozen_in_uvrms = 1000*frozen_out_mvrms/100
-print frozen_out_mvrms frozen_in_uvrms
+noise v(dq) vp dec 20 1 100meg
+let frozen_hard_out_mvrms = 1000*100*onoise_total
+print frozen_hard_out_mvrms
+setplot noise5
+wrdata frozen.dat onoise_spectrum
+* the ramp's slope
+tran 0.5u 400u
+wrdata ramp.dat v(g2) v(r2)
 .endc
 .end

@@ -5,7 +5,7 @@
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
-.option gmin=1e-18 reltol=1e-4
+.option gmin=1e-18 trtol=1
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias
@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(ep) v(en)
-tran 10u 60m 0 10u
+tran 10u 60m 0 5u
 let vout = v(out)
 let vin = v(ep) - v(en)
 wrdata thd.dat vout vin
