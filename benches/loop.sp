@@ -23,14 +23,15 @@ Rpd pds pd 1k
 Vfs fss 0 0
 Rfs fss fs 1k
 * gulltail, opened
-XBIAS vdd 0 ibias pd ib_ota ib_buf ib_spare ib_fs gt_bias
+XBIAS vdd 0 ibias pd ib_ota ib_buf ib_spare ib_fs ib_pr gt_bias
+XPRB vdd 0 ib_pr vref oa ga gb gt_prb
 XRAMP vdd 0 fs ib_fs fsg gt_ramp
 XDIV vdd 0 pd raw gt_div
-XPRM mid raw gt_pr
+XPRM mid raw ga ga vref vref 0 gt_pr
 XFSM mid raw raw fsg vdd 0 gt_fs
 XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd 0 mid vfb vref ib_buf pd gt_buf
-XCH vdd 0 elp eln oa fb vref ib_ota fsg pd gt_chan
+XCH vdd 0 elp eln oa fb vref ib_ota fsg ga gb pd gt_chan
 Cw_vref vref 0 20f
 XCL oa 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 * amplifier loop break: v(fb) - v(oa) = va; ia into fb

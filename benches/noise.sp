@@ -31,7 +31,7 @@ Xdut vdd 0 elp eln out vref ibias pd fs gulltail
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 * the gate ramp alone, for its slope: a second bias block and ramp, loaded by three switches at VREF
 Xref2 vsup ibias2 mcu_ibias
-XB2 vdd 0 ibias2 0 b2_ota b2_buf b2_spare b2_fs gt_bias
+XB2 vdd 0 ibias2 0 b2_ota b2_buf b2_spare b2_fs b2_pr gt_bias
 XR2 vdd 0 fs2 b2_fs g2 gt_ramp
 Vfs2 fs2s 0 pwl(0 {vdd} 20u {vdd} 20.02u 0)
 Rfs2 fs2s fs2 1k

@@ -3,12 +3,13 @@
 * (MN0 under MC0, common gate g): the long bottom device sets the current, the wide top device
 * holds the bottom one's drain at ~0.15 V, so each output (MNk under MCk, same gate) is a cascoded
 * sink whose cascode bias is made from IBIAS itself: no self-biased loop, no start-up state.
-* Ports: vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs (outputs sink current from the blocks' ib pins).
+* Ports: vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs ib_pr (outputs sink current from the blocks' ib pins).
 *   ib_ota 1 uA, ib_buf 0.5 uA, ib_spare 1 uA (second channel; sinks nothing while unconnected),
-*   ib_fs 0.1 uA (gt_ramp: the slope of the fast-settle switches' gate ramp).
+*   ib_fs 0.1 uA (gt_ramp: the slope of the fast-settle switches' gate ramp),
+*   ib_pr 0.1 uA (gt_prb: the gate biases of the pseudo-resistors).
 *   pd = 1: IBIAS blocked by the series switch MS (< 5 nA), g pulled to vss: every output off.
 * Junction areas: ad = as = 0.29 um x w, pd = ps = 2 (w + 0.29) um.
-.subckt gt_bias vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs
+.subckt gt_bias vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs ib_pr
 * pdb = not pd
 XPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -31,8 +32,11 @@ XMC3 ib_spare g s3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58
 * ratio): ~105 nA
 XMN4 s4 g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC4 ib_fs g s4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* ib_pr: as ib_fs, ~105 nA
+XMN5 s5 g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC5 ib_pr g s5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * power-down: g to vss
 XPD1 g pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire load: the gate line g across the four mirrors, ~100 um of met1
+* estimated wire load: the gate line g across the five mirrors, ~100 um of met1
 Cw_g g vss 15f
 .ends gt_bias

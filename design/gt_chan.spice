@@ -5,19 +5,21 @@
 *   Cg = Cf makes the two sides equal dividers: each electrode sees a gain of 100, and the
 *   switches' charge injection cancels to first order.
 *   Cc 25 units (5 pF) from oa to cn: GBW = gm1/(2 pi Cc) ~ 1.5 MHz with gm1 ~ 50 uS.
-* Ports: vdd vss elp eln oa fb vref ib fsg pd
+* Ports: vdd vss elp eln oa fb vref ib fsg ga gb pd
 *   oa  OTA output; fb  feedback side of Cf, gt_pr and gt_fs. The level above joins them at OUT;
 *       the loop bench injects between them.
 *   fsg gate of the fast-settle switches from gt_ramp: 0 = closed, vdd = open; pd 1 = power-down.
-.subckt gt_chan vdd vss elp eln oa fb vref ib fsg pd
+*   ga, gb  gate biases of the pseudo-resistors from gt_prb (VREF - Vb and OUT - Vb).
+.subckt gt_chan vdd vss elp eln oa fb vref ib fsg ga gb pd
 XCINN eln inn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=100 mult=100
 XCINP elp inp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=100 mult=100
 XCF fb inn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCG vss inp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCC oa cn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=25 mult=25
-* inverting side: bias INN from the output; non-inverting side: bias INP from VREF
-XPRN inn fb gt_pr
-XPRP inp vref gt_pr
+* inverting side: bias INN from the output (half A referred to VREF, half B to OUT);
+* non-inverting side: bias INP from VREF (both halves referred to VREF)
+XPRN inn fb ga gb vref fb vss gt_pr
+XPRP inp vref ga ga vref vref vss gt_pr
 XFSN inn fb vref fsg vdd vss gt_fs
 XFSP inp vref vref fsg vdd vss gt_fs
 XOTA vdd vss inp inn oa cn ib pd gt_ota

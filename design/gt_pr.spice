@@ -1,40 +1,45 @@
-* gt_pr - pseudo-resistor between two gigaohm nodes (INN-OUT, INP-VREF, RAW-MID)
+* gt_pr - biased pseudo-resistor between a gigaohm node (a) and a driven node (b):
+* INN-OUT, INP-VREF, MID-RAW.
 *
-*   a -[P1]- n1 -[P2]- m -[P3]- n2 -[P4]- b
+*   a -[E1]- n1 -[E2]- m -[E3]- n2 -[E4]- b        E = two pfet_01v8 1/20 in series
+*        half A: gate ga, well wa        half B: gate gb, well wb
 *
-* Each element is a pfet_01v8 with gate and well on its inner end (n1 or n2): in weak
-* inversion with gate = well its current is I0 (exp(v/Vt) - 1), the p+/n-well junction of
-* its outer diffusion adding the same law, so each back-to-back pair (P1-P2 on n1, P3-P4 on
-* n2) gives I0 tanh(v/2Vt) and the stack I = I0 tanh(V/4Vt): odd about m, even orders
-* cancel. Small-signal R = 4 Vt / I0.
-* I0 per element at ff 70 C, W/L = 0.42/0.40: channel + junction ~ 0.12 pA -> R ~ 1.0 Tohm
-* (>= 400 Gohm); harmonic current of tanh at 250 mV peak = 0.21 I0 ~ 25 fA
-* (<= 31 fA = 1e-3 x 2 pi 100 Hz x 200 fF x 250 mV). L = 0.40 um keeps the channel from
-* dominating (L = 0.30 um gives ~30 Gohm an element at ff 70 C) and the pair's well small.
-* No well or n+ diffusion on a or b: their p+ diffusions sit in the n1 / n2 wells at
-* near-zero bias. The inner-node wells are the only junctions to substrate.
+* Ports: a b ga gb wa wb vss
+*   ga, gb  gate biases from gt_prb: ga = VREF - Vb, gb = OUT - Vb (or ga again where b sits at
+*           VREF), where Vb is the Vsg of a replica pfet_01v8 carrying a current made from IBIAS.
+*           Each element therefore conducts a set current I_b whatever the corner: it is a copy of
+*           the replica (same device type, same body bias), and the ratio of two like devices
+*           holds over process and temperature.
+*   wa, wb  wells of the two halves: VREF for half A, VREF or OUT for half B. The wells sit on
+*           driven nodes, so their junctions to substrate leak into VREF or OUT, never into a gigaohm
+*           node; every p+ diffusion on a sits at V(a) - VREF ~ 0 (leakage rule).
 *
-* Substrate: the cell has no vss port; the n-well/substrate diodes take the p-substrate as
-* global node 0. Diode area in um^2 and perimeter in um (the kit's diode model takes them
-* unscaled: js = 4.21e-18 A/um^2, jsw = 4.94e-18 A/um at 30 C).
-*
-* Drawn well of a pair (one p+ strip a|P1|n1|P2|m, n-tap butted to the shared n1 diffusion):
-* 1.04 um x 1.97 um = 2.05 um^2, perimeter 6.02 um -> ~12.5 fA at ff 70 C, 0.7 V
-* (0.97 fA/um^2 + 1.74 fA/um); ~2.2 fF to substrate.
+* Law: for v = V(b) - V(a) >> kT/q, half B (source b, Vsg = Vb) saturates at I_b/2 and half A
+* follows; for v << -kT/q the roles swap (source a ~ VREF, Vsg = Vb). The current is odd in v and
+* bounded by I_b/2, so the harmonic current stays below 0.42 I_b/2 even for a square law of
+* conduction; small-signal R = 4 kT/q / I_b.
+* Figures (one gt_pr with its two replicas at 10 pA, 250 mV peak across, schematic, plain ngspice
+* DC sweep): R = 1.33 Tohm (tt 27 C), 1.15 Tohm (ss 0 C), 3.18 Tohm (ff 70 C): R Cf <= 0.64 s at
+* every corner, so a wake-up with a live signal recovers in about a second; high-pass corner
+* <= 0.7 Hz; third-harmonic current <= 16 fA (budget 1e-3 x 3 w Cf V = 94 fA); second <= 1.3 fA.
+* Across the ends: the chain of channel capacitances of eight 20 um devices in series, < 1 fF.
 
-.subckt gt_pr a b
-* outer diffusions: 0.29 um x 0.42 um, pd = 2 (0.29 + 0.42) = 1.42 um (p+ junction sets I0)
-* shared inner diffusion: 0.28 um x 0.42 um split between the two devices of a pair
-XP1 a  n1 n1 n1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1218 as=0.0588 pd=1.42 ps=0.28 nf=1 mult=1
-* P1: forward element for a > n1; 0.42/0.40 -> ~0.25 Tohm at ff 70 C, ~30 Tohm at tt
-XP2 m  n1 n1 n1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1218 as=0.0588 pd=1.42 ps=0.28 nf=1 mult=1
-* P2: mirror of P1 on the shared well n1 (limits at I0 where P1 conducts)
-XP3 m  n2 n2 n2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1218 as=0.0588 pd=1.42 ps=0.28 nf=1 mult=1
-* P3: mirror of P2 about m
-XP4 b  n2 n2 n2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1218 as=0.0588 pd=1.42 ps=0.28 nf=1 mult=1
-* P4: mirror of P1 about m
-XDW1 0 n1 sky130_fd_pr__model__parasitic__diode_pd2nw area=2.05 perim=6.02
-* well n1 (P1, P2) to substrate: 1.04 x 1.97 um drawn, ~12.5 fA at ff 70 C
-XDW2 0 n2 sky130_fd_pr__model__parasitic__diode_pd2nw area=2.05 perim=6.02
-* well n2 (P3, P4) to substrate: same well
+.subckt gt_pr a b ga gb wa wb vss
+* E1: a to n1. Two pfet_01v8 1/20 in series (L = 40 um): the weakest element whose replica needs
+* only 20 pA; W = 1 um keeps clear of the narrow-width threshold shift of 0.42 to 0.55 um devices.
+* Outer diffusions 0.29 x 1 um; the shared inner diffusion 0.15 um^2.
+XE1A a  ga e1 wa sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.15 pd=2.58 ps=0.3 nf=1 mult=1
+XE1B e1 ga n1 wa sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.15 as=0.29 pd=0.3 ps=2.58 nf=1 mult=1
+* E2: n1 to m, same element
+XE2A n1 ga e2 wa sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.15 pd=2.58 ps=0.3 nf=1 mult=1
+XE2B e2 ga m  wa sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.15 as=0.29 pd=0.3 ps=2.58 nf=1 mult=1
+* E3: m to n2, mirror of E2 about m
+XE3A m  gb e3 wb sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.15 pd=2.58 ps=0.3 nf=1 mult=1
+XE3B e3 gb n2 wb sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.15 as=0.29 pd=0.3 ps=2.58 nf=1 mult=1
+* E4: n2 to b, mirror of E1 about m
+XE4A n2 gb e4 wb sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.15 pd=2.58 ps=0.3 nf=1 mult=1
+XE4B e4 gb b  wb sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.15 as=0.29 pd=0.3 ps=2.58 nf=1 mult=1
+* well of each half to substrate: four 1 x 20 um devices, ~5 x 42 um drawn
+XDWA vss wa sky130_fd_pr__model__parasitic__diode_pd2nw area=210 perim=94
+XDWB vss wb sky130_fd_pr__model__parasitic__diode_pd2nw area=210 perim=94
 .ends gt_pr
