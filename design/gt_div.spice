@@ -4,8 +4,10 @@
 * A series PMOS (on when pd = 0) opens the divider in power-down; RAW then falls to vss.
 * Ports: vdd vss pd raw
 .subckt gt_div vdd vss pd raw
-* power-down switch: 2/0.15 pfet, Ron ~ 10 kOhm against 1.8 MOhm: ratio error 0.2% (1.5 mV)
-XSW top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* power-down switch: 4/1 pfet, Ron ~ 10 kOhm against 1.8 MOhm: ratio error ~0.2% (1.5 mV).
+* L = 1 um, not the minimum: a 2/0.15 switch leaked 47 nA at ff_hot with pd = 1 (short-channel
+* off current), half the power-down row.
+XSW top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRU1 top u1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRU2 u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRU3 u2 u3 vss sky130_fd_pr__res_high_po w=0.35 l=100

@@ -18,10 +18,13 @@
 * follows; for v << -kT/q the roles swap (source a ~ VREF, Vsg = Vb). The current is odd in v and
 * bounded by I_b/2, so the harmonic current stays below 0.42 I_b/2 even for a square law of
 * conduction; small-signal R = 4 kT/q / I_b.
-* Figures (one gt_pr with its two replicas at 10 pA, 250 mV peak across, schematic, plain ngspice
-* DC sweep): R = 1.33 Tohm (tt 27 C), 1.15 Tohm (ss 0 C), 3.18 Tohm (ff 70 C): R Cf <= 0.64 s at
-* every corner, so a wake-up with a live signal recovers in about a second; high-pass corner
-* <= 0.7 Hz; third-harmonic current <= 16 fA (budget 1e-3 x 3 w Cf V = 94 fA); second <= 1.3 fA.
+* Figures (prres bench: one gt_pr with gt_prb and gt_bias, schematic): R = 1.89 Tohm (tt),
+* 2.31 Tohm (ss_cold), 3.39 Tohm (ff_hot): R Cf <= 0.68 s at every corner, so a wake-up with a live
+* signal recovers within about two seconds; high-pass corner <= 0.42 Hz; <= 30 fA at +-250 mV
+* across (the Cf current is 31 pA). thd bench: THD -60.0 to -60.9 dB over the corners.
+* The p+ diffusion of E1 on a, in the VREF well, is a zero-biased junction from a to VREF: at ff_hot
+* its small-signal conductance (~Is/Vt) is ~10x the element's. a is a virtual ground, so it only
+* holds a's DC nearer VREF.
 * Across the ends: the chain of channel capacitances of eight 20 um devices in series, < 1 fF.
 
 .subckt gt_pr a b ga gb wa wb vss

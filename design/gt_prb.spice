@@ -7,7 +7,7 @@
 * Vb is the Vsg of a replica pfet_01v8 (20/2, m = 4, well on its source) carrying I_rep = 10 pA,
 * made from ib by two 1:100 mirrors: 100 nA -> 1 nA -> 10 pA. Each gt_pr element (two
 * pfet_01v8 1/20 in series) at the same Vsg and body bias conducts I_b ~ 0.05 pA; the ratio tracks,
-* so R_PR stays within 1.15 to 3.2 Tohm over the corners (gt_pr). Vb ~ 0.34 V (ff 70 C) to 0.56 V
+* so R_PR stays within 1.9 to 3.4 Tohm over the corners (prres bench). Vb ~ 0.34 V (ff 70 C) to 0.56 V
 * (ss 0 C); at ss_cold, ga sits ~70 mV above vss, where the subthreshold sink still passes ~80 %
 * of its current (R_PR ~20 % higher). When OUT swings low, gb meets vss and half B's Vsg falls
 * below Vb: its current stays bounded by I_b.
