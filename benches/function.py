@@ -22,8 +22,8 @@ def main():
         raise SystemExit(f"function: FS fell at {t_release * 1e6:.1f} us, enable at {t_enable * 1e6:.1f} us")
     before = t_release - 1e-6
     print(f"t_release_us = {(t_release - t_enable) * 1e6:.2f}")
-    print(f"inp_err_mv = {1e3 * abs(np.interp(before, t, data['inp'] - data['vref'])):.4f}")
-    print(f"inn_err_mv = {1e3 * abs(np.interp(before, t, data['inn'] - data['vout'])):.4f}")
+    print(f"inp_err_mv = {1e3 * abs(np.interp(before, t, data['inp'] - data['vref'])):.4g}")
+    print(f"inn_err_mv = {1e3 * abs(np.interp(before, t, data['inn'] - data['vout'])):.4g}")
     err = settle.max_error(t, data["vout"], data["vref"], t_enable + 1e-3, t_enable + 4e-3)
     print(f"settle_err_mv = {1e3 * err:.4f}")
     gain = sine.gain_db(t, data["vin"], data["vout"] - data["vref"], F_BURST, T_BURST + 0.5e-3, T_END)

@@ -18,7 +18,7 @@ from gulltail import wavefile  # noqa: E402
 
 
 def function(dat, png):
-    d = wavefile.read(dat, columns=["time", "vout", "vref", "fs", "pd"])
+    d = wavefile.read(dat, columns=["time", "vout", "vref", "fs", "pd", "fsg", "rdy"])
     t = d["time"] * 1e3
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     a1.plot(t, d["vout"], lw=0.8, label="OUT")
@@ -28,9 +28,11 @@ def function(dat, png):
     a1.set_title("Wake-up and 2 mVpp 1 kHz burst, whole circuit, schematic, tt\n(function bench; docs/plots.py)", fontsize=9)
     a2.plot(t, d["pd"], lw=0.8, label="PD")
     a2.plot(t, d["fs"], lw=0.8, label="FS (gt_seq)")
+    a2.plot(t, d["fsg"], lw=0.8, label="switch gate (gt_ramp)")
+    a2.plot(t, d["rdy"], lw=0.8, ls="--", label="READY")
     a2.set_ylabel("V")
     a2.set_xlabel("time (ms)")
-    a2.legend(loc="center right")
+    a2.legend(loc="center right", fontsize=7)
     for a in (a1, a2):
         a.grid(alpha=0.3)
     fig.tight_layout()
