@@ -52,6 +52,12 @@ set wr_vecnames
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
+* saturation margins of gt_buf (review finding R3): Vds - Vdsat of its tail, output-side input
+* device and output-side mirror device, at this operating point
+let buf_tail_margin_v = v(vdd) - v(xbuf.cs) - abs(@m.xbuf.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+let buf_m2_margin_v = v(xbuf.cs) - v(vref) - abs(@m.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let buf_m4_margin_v = v(vref) - abs(@m.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+print buf_tail_margin_v buf_m2_margin_v buf_m4_margin_v
 alter va ac = 1
 ac dec 40 10 100meg
 let tv = -v(oa)/v(fb)

@@ -11,6 +11,8 @@
 * each switch; noise slower than the settle window stays at the OTA's input after release and
 * cancels. The ramp slope comes from a transient of a second gt_bias and gt_ramp (with three gt_fs
 * as load) in this deck. frozen_hard_out_mvrms is the same spectrum unfiltered to 100 MHz.
+* The first analysis keeps each source's total (pts_per_summary), written to contrib.raw: the post
+* prints the contributions by block and by device (review finding R9).
 * Edq/Edq2 are noiseless probes of the bench (a sum of two differences), not part of the macro.
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
@@ -55,8 +57,11 @@ if 1000*abs(v(xdut.xch.inp)-v(vref)) > vin_err_mv
   let vin_err_mv = 1000*abs(v(xdut.xch.inp)-v(vref))
 end
 print vin_err_mv
-noise v(out) vp dec 20 1 1k
+noise v(out) vp dec 20 1 1k 20
 let vn_out_uvrms = 1e6*noise2.inoise_total
+* every source's integrated input-referred noise, for benches/noise.py (contributions by device)
+set filetype=ascii
+write contrib.raw
 noise v(out,vref) vp dec 20 1 1k
 let vn_outref_uvrms = 1e6*inoise_total
 let vn_in_uvrms = vn_outref_uvrms
