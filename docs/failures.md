@@ -10,3 +10,12 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 3 | gt_buf | VREF at 0 V in the first run of bias, divider and follower. | The same swap, in a single stage: the output-side gate of a five-transistor OTA is its inverting input. | fb on the output side (XM2), inp (MID) on the diode side (XM1). |
 | 4 | gt_ota | Tail mirror left with 0.16 V across it, at the edge of saturation (Vdsat 0.158 V). | pfet_01v8 units of w=1 l=4 at 0.25 uA are in strong inversion with Vsg ~ 1.2 to 1.3 V: Vdsat ~ 0.16 V, close to the 0.2 V that the cascode bias leaves. | Units of w=8 l=2 (moderate inversion, Vdsat ~ 0.1 V), and R_C raised from 200 to 250 kOhm so the mirror devices keep ~0.2 V after the cascode's body effect. |
 | 5 | gt_ota | A first pair of pfet_01v8_lvt 10/10 needed Vsg = 0.77 V (tt) and 0.88 V (ss_cold) at 2 uA: with VREF 0.63 V its source would sit at 1.5 V of a 1.62 V supply, no room for a cascoded tail. | The lvt device's threshold rises steeply with channel length in this kit (100/1: 0.38 V; 50/2: 0.47 V; 25/4: 0.56 V at tt). | Pair of 4 x (25/1) a side: 100 um^2 kept for flicker, Vsg 0.51 V at ss_cold, 0.47 V left for the tail. |
+| 6 | benches | At ss_cold and ff_hot the decks ran at 1.8 V. | Each deck carried its own `.param vdd=1.8`, read after the corner's `.param vdd` that signoff supplies, so it overrode it. | No deck sets vdd; control blocks take the supply from `v(vdd)` after the first op. |
+| 7 | benches | The loop bench printed the same phase margin for the run and settle modes; the noise bench's settle part printed nothing. | `alter vfs dc = {vdd}`: braces are not evaluated in the control language, the alter failed and FS never closed. | The supply value goes through a control variable (`set vddval = "$&vddv"`, `alter vfs dc = $vddval`). |
+| 8 | gt_fs | pm_settle 36.7 deg at tt. | The first T-switch (pfet_01v8_lvt 0.42/0.35 on the a side, 1.5/0.35 with its well at VDD on the b side) had 78 kOhm on: with Cin 20 pF and the 10 kOhm electrode it put a lagging pole-zero pair inside the settle-mode loop; the b-side device's back bias made it worse at ss_cold. | Both devices 6/0.35 in one well on the middle node (R_on 6.9 kOhm tt, 20 kOhm ss_cold). |
+| 9 | gt_ota | With the wider switch the settle-mode loop gain rose above 0 dB again near 15 to 18 MHz (least PM -132 deg). | The booster loop of each regulated cascode (cn -> booster -> cascode gate -> cn) has two integrating nodes, the booster output and cn with Cc on it: a lightly damped pole pair at ~15 MHz. | 400 fF (2 MiM units) on each booster output: booster unity gain ~3 MHz, still above the 0.7 MHz crossing; pm_settle 71 deg at tt, 58 deg at ss_cold. |
+| 10 | gt_fs, gt_seq | Frozen-noise estimate at release 8.35 mVrms at OUT (tt), a hard release in effect. | The first gate ramp (a long-PMOS current into 1 pF, ~20 us in all) crossed the switch's turn-off at ~0.4 V/us: one e-fold of resistance every ~0.1 us, so the OTA's follower noise was frozen over its whole bandwidth. | gt_ramp: one ramp for the three switches, ~26 nA made from IBIAS into 4 pF (~6.5 mV/us, t_e 5 to 8 us, ~280 us in all); READY moved to the 32nd CLK32 edge. Estimate now 2.3 to 2.7 mVrms, 2.0 of it kT/C (still over its share: pending). |
+| 11 | gt_pr | Every operating-point bench at ss_cold (and the thd bench at tt with reltol 1e-4) reached its op only through the transient fallback; with gmin raised to 1e-15 the op converged with MID at 0.43 V instead of 0.63 V. | The zero-bias pseudo-resistor (gate and well on its inner nodes) has no maximum resistance: ~1e16 Ohm at ss_cold, so femtoampere currents and gmin set its nodes; replacing it by a 100 Tohm resistor let the same deck converge. | Biased pseudo-resistor: gates from replicas at 10 pA made from IBIAS (gt_prb), wells on VREF/OUT: 1.9 to 3.4 Tohm over the corners; every op bench converges without the fallback. |
+| 12 | gt_prb | R_PR at ff_hot 7.4 Tohm against 1.3 Tohm at tt (one gt_pr with its replicas, DC sweep). | The replica's drain junction (4 x 5.8 um^2, reverse biased by Vb) leaked about as much as the 10 pA replica current at 70 C, so the replica, and every element with it, ran at a lower Vsg. | Replicas drawn with four fingers (drain on 2 of 5 strips: 2.9 um^2 each): 3.4 Tohm at ff_hot. |
+| 13 | gt_div | Power-down current 52 nA at ff_hot (analog blocks only). | The divider's series switch was a 2/0.15 pfet_01v8: 47 nA of short-channel off current at 1.98 V, 70 C. | 4/1 switch: 6.0 nA in all at ff_hot. |
+| 14 | benches | The first settle-mode noise estimate added the two Cin's spectra in power. | VREF's noise (divider, follower) is common to both inputs and cancels in the differential charge that the release freezes; adding the sides counted it twice over. | The estimate takes the spectrum of (INP - ELP) - (INN - ELN) through a noiseless bench probe. |
