@@ -76,6 +76,8 @@ this is missed (project row frozen_noise, pending).
 From the noise bench (each source's total): OTA 8.47 uVrms, of which the NMOS mirror devices
 5.35 and 5.24, the input pair 2.73 and 2.72, the second stage 0.84; electrode resistors 0.62;
 pseudo-resistors 0.11 each. The mirror is over its 3.5 uVrms share (pending noise_share).
+The res_high_po resistors (divider, OTA bias) appear with thermal noise in these totals; the kit
+gives them no 1/f term.
 
 ## Plots
 
