@@ -47,6 +47,21 @@ In band `OUT = VREF + 100 (ELP - ELN)`; Cin : Cf : Cg = 100 : 1 : 1 units of 200
 | gulltail | design/gulltail.spice | the macro: gt_bias, gt_prb, gt_ramp, gt_div, MID filter, gt_buf, gt_chan |
 | gt_seq | rtl/gt_seq.sv | FS = 1 while PD and for 16 CLK32 rising edges after PD falls; READY 16 edges later, after the ramp |
 
+### Where the blocks differ from the plan
+
+The macro's pins are as planned; inside, three things changed, each with its run in
+`docs/failures.md`:
+- **Soft release from IBIAS.** One gate ramp (`gt_ramp`) drives all three switches, charged by a
+  current made from IBIAS (`gt_bias` output IB_FS), ~280 us in all instead of ~20 us, so the noise
+  frozen at release is band-limited; `gt_fs` takes that gate (`g`) in place of an enable, and
+  gt_seq raises READY 16 CLK32 periods after FS, once the ramp has ended.
+- **Pseudo-resistor with a maximum.** `gt_pr` has gate inputs (`ga`, `gb`) and well inputs
+  (`wa`, `wb`, on VREF or OUT) and a `vss` pin for its well diodes; `gt_prb` makes the gate
+  biases from IBIAS (output IB_PR). The zero-bias element of the plan had no maximum resistance
+  (~1e16 Ohm at ss_cold), which left the operating point at ss_cold to femtoampere currents.
+- **T-switch.** Both devices of `gt_fs` sit in one well on the middle node and are 6 um wide, for
+  the settle-mode phase margin.
+
 ## Results
 
 All figures below come from one run of `signoff run signoff/gulltail.toml` (kind models, ngspice 45,
