@@ -46,15 +46,12 @@ def read(path):
     i += 1
     if i >= len(lines) or not lines[i].startswith("Values:"):
         raise RawError(f"{path}: no Values section after {nvar} variables")
+    rows = [line.split() for line in lines[i + 1:] if line.strip()]
+    if rows and (len(rows[0]) != 2 or rows[0][0] != "0"):
+        raise RawError(f"{path}: garbled first value line")
     values = []
-    for k, line in enumerate(lines[i + 1:]):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if k == 0:
-            if len(fields) != 2 or fields[0] != "0":
-                raise RawError(f"{path}: garbled first value line")
-            fields = fields[1:]
+    for k, fields in enumerate(rows):
+        fields = fields[1:] if k == 0 else fields
         if len(fields) != 1:
             raise RawError(f"{path}: garbled value line {k}")
         try:
@@ -70,13 +67,9 @@ def read(path):
 
 def leaves(totals, total="inoise_total"):
     """The finest noise sources: names under `total` that no other name extends ('.' or '_')."""
-    names = sorted(n for n in totals if n != total and n.startswith(total))
-    out = {}
-    for k, name in enumerate(names):
-        nxt = names[k + 1] if k + 1 < len(names) else ""
-        if not (nxt.startswith(name + ".") or nxt.startswith(name + "_")):
-            out[name] = totals[name]
-    return out
+    names = [n for n in totals if n != total and n.startswith(total)]
+    parents = {n[:i] for n in names for i, c in enumerate(n) if c in "._"}
+    return {n: totals[n] for n in names if n not in parents}
 
 
 def by_instance(totals, top="xdut", total="inoise_total", depth=2, rel=0.01):
