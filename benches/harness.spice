@@ -13,5 +13,5 @@ XP1C g gc s1 vsup sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 XP2 s2 g vsup vsup sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XP2C out gc s2 vsup sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode bias: a diode of quarter width, ~0.25 V above the mirror gate
-XPB gc gc vsup vsup sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB gc gc vsup vsup sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mcu_ibias

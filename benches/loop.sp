@@ -27,7 +27,7 @@ XBIAS vdd 0 ibias pd ib_ota ib_buf ib_spare ib_fs ib_pr gt_bias
 XPRB vdd 0 ib_pr vref oa ga gb gt_prb
 XRAMP vdd 0 fs ib_fs fsg gt_ramp
 XDIV vdd 0 pd raw gt_div
-XPRM mid raw ga ga vref vref 0 gt_pr
+XPRM mid raw ga ga raw raw 0 gt_pr
 XFSM mid raw raw fsg vdd 0 gt_fs
 XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd 0 mid vfb vref ib_buf pd gt_buf

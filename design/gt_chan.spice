@@ -22,7 +22,7 @@ XPRN inn fb ga gb vref fb vss gt_pr
 XPRP inp vref ga ga vref vref vss gt_pr
 XFSN inn fb vref fsg vdd vss gt_fs
 XFSP inp vref vref fsg vdd vss gt_fs
-XOTA vdd vss inp inn oa cn ib pd gt_ota
+XOTA vdd vss inp inn oa cn cn ib pd gt_ota
 * estimated wire loads: INN and INP run ~100 um of met2 from the MiM array to the pair; their
 * capacitance to vss only divides the loop gain (beta), not the in-band gain Cin/Cf
 Cw_inn inn vss 10f

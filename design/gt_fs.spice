@@ -25,7 +25,7 @@
 
 .subckt gt_fs a b c g vdd vss
 * MA: pfet_01v8_lvt 6/0.35 (L minimum of lvt: least channel charge for the R_on), well on mid
-XMA mid g a mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 mult=1
+XMA mid g a mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.5 pd=7.16 ps=7 mult=1
 * MB: same device, same well; its overlap charge lands on mid and b, both driven
 XMB b g mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 mult=1
 * MC: clamp, nfet 0.42/0.15, on once g > V(c) + Vtn; holds mid at c against MB's junction and

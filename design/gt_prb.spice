@@ -31,8 +31,8 @@ XNB gb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * fingers each, so the drain (ga, gb) has 2 of 5 diffusion strips: its junction, reverse biased by
 * Vb, leaks ~1 pA at ff 70 C, which the 10 pA must swamp (with 4 x 5.8 um^2, R_PR at ff_hot
 * rose to 7.4 Tohm)
-XRA ga ga vref vref sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 m=4 mult=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
-XRB gb gb out out sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 m=4 mult=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+XRA ga ga vref vref sky130_fd_pr__pfet_01v8 w=75 l=2 nf=4 m=4 mult=4 ad=10.9 as=16.3 pd=76.2 ps=77.7
+XRB gb gb out out sky130_fd_pr__pfet_01v8 w=75 l=2 nf=4 m=4 mult=4 ad=10.9 as=16.3 pd=76.2 ps=77.7
 * replica wells to substrate (~22 x 10 um each), supplied by VREF and OUT
 XDWA vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=220 perim=64
 XDWB vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=220 perim=64

@@ -12,7 +12,7 @@ XBIAS vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs ib_pr gt_bias
 XPRB vdd vss ib_pr vref out ga gb gt_prb
 XRAMP vdd vss fs ib_fs fsg gt_ramp
 XDIV vdd vss pd raw gt_div
-XPRM mid raw ga ga vref vref vss gt_pr
+XPRM mid raw ga ga raw raw vss gt_pr
 XFSM mid raw raw fsg vdd vss gt_fs
 XCMID mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd vss mid vref vref ib_buf pd gt_buf
