@@ -67,14 +67,14 @@ RUN_DIR := build/run
 .PHONY: run
 run: rtl
 	signoff sim signoff/gulltail.toml function --corner tt --samples 0 --out $(RUN_DIR)/sim
-	$(PYTHON) docs/plots.py function $(RUN_DIR)/sim/spec/function/tt/function.dat $(RUN_DIR)/function_tt.png
+	$(PYTHON) doc/plots.py function $(RUN_DIR)/sim/spec/function/tt/function.dat $(RUN_DIR)/function_tt.png
 
 clean::
 	rm -rf $(RUN_DIR)
 
-# Datasheet plots (committed in docs/): ac and function benches at tt, schematic
+# Datasheet plots (committed in doc/): ac and function benches at tt, schematic
 .PHONY: plots
 plots: rtl
 	signoff sim signoff/gulltail.toml ac function --corner tt --samples 0 --out $(RUN_DIR)/plots
-	$(PYTHON) docs/plots.py ac $(RUN_DIR)/plots/spec/ac/tt/ac.dat docs/ac_tt.png
-	$(PYTHON) docs/plots.py function $(RUN_DIR)/plots/spec/function/tt/function.dat docs/function_tt.png
+	$(PYTHON) doc/plots.py ac $(RUN_DIR)/plots/spec/ac/tt/ac.dat doc/ac_tt.png
+	$(PYTHON) doc/plots.py function $(RUN_DIR)/plots/spec/function/tt/function.dat doc/function_tt.png

@@ -1,10 +1,10 @@
-"""Plots of the datasheet (docs/*.png), made from the records that the benches write.
+"""Plots of the datasheet (doc/*.png), made from the records that the benches write.
 
-    python3 docs/plots.py function build/.../function.dat OUT.png   wake-up and burst (function bench)
-    python3 docs/plots.py ac build/.../ac.dat OUT.png               gain against frequency (ac bench)
+    python3 doc/plots.py function build/.../function.dat OUT.png   wake-up and burst (function bench)
+    python3 doc/plots.py ac build/.../ac.dat OUT.png               gain against frequency (ac bench)
 
-`make plots` reruns both benches at tt through signoff and rewrites docs/function_tt.png and
-docs/ac_tt.png; each plot's title names the bench, corner and netlist it comes from."""
+`make plots` reruns both benches at tt through signoff and rewrites doc/function_tt.png and
+doc/ac_tt.png; each plot's title names the bench, corner and netlist it comes from."""
 import sys
 from pathlib import Path
 
@@ -25,7 +25,7 @@ def function(dat, png):
     a1.plot(t, d["vref"], lw=0.8, label="VREF")
     a1.set_ylabel("V")
     a1.legend(loc="lower right")
-    a1.set_title("Wake-up and 2 mVpp 1 kHz burst, whole circuit, schematic, tt\n(function bench; docs/plots.py)", fontsize=9)
+    a1.set_title("Wake-up and 2 mVpp 1 kHz burst, whole circuit, schematic, tt\n(function bench; doc/plots.py)", fontsize=9)
     a2.plot(t, d["pd"], lw=0.8, label="PD")
     a2.plot(t, d["fs"], lw=0.8, label="FS (gt_seq)")
     a2.plot(t, d["fsg"], lw=0.8, label="switch gate (gt_ramp)")
@@ -49,7 +49,7 @@ def ac(dat, png):
     a.set_ylim(20, 45)
     a.set_xlabel("frequency (Hz)")
     a.set_ylabel("OUT / (ELP - ELN) (dB)")
-    a.set_title("Differential gain, 2 pF load, electrodes through 10 kOhm, schematic, tt\n(ac bench; docs/plots.py)", fontsize=9)
+    a.set_title("Differential gain, 2 pF load, electrodes through 10 kOhm, schematic, tt\n(ac bench; doc/plots.py)", fontsize=9)
     a.grid(alpha=0.3, which="both")
     fig.tight_layout()
     fig.savefig(png, dpi=80)

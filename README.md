@@ -50,7 +50,7 @@ In band `OUT = VREF + 100 (ELP - ELN)`; Cin : Cf : Cg = 100 : 1 : 1 units of 200
 ### Where the blocks differ from the plan
 
 The macro's pins are as planned; inside, three things changed, each with its run in
-`docs/failures.md`:
+`doc/failures.md`:
 - **Soft release from IBIAS.** One gate ramp (`gt_ramp`) drives all three switches, charged by a
   current made from IBIAS (`gt_bias` output IB_FS), ~280 us in all instead of ~20 us, so the noise
   frozen at release is band-limited; `gt_fs` takes that gate (`g`) in place of an enable, and
@@ -92,13 +92,13 @@ an extracted layout.
 
 Gain margins: no -180 deg crossing of any loop gain below 100 MHz (printed as 99 dB). The frozen
 noise is an estimate from .noise (ngspice has no periodic noise analysis and its devices are silent
-in transient): see `docs/datasheet.md`. Not yet built: the model (model_gain, dynamic_range), the
+in transient): see `doc/datasheet.md`. Not yet built: the model (model_gain, dynamic_range), the
 logic's bench and flow (seq_*, flow_*), the drawn core, the planted faults; all are in
 `signoff/pending`, which CI prints. The verdict of that run is SIGNOFF OPEN: all that fails is on
 the pending list. The whole run took 53 s on 8 cores (6.2 core-minutes); the function deck takes
 about 7 s a run (review finding R10).
 
-![wake-up](docs/function_tt.png)
+![wake-up](doc/function_tt.png)
 
 ## Commands
 
@@ -110,7 +110,7 @@ On a fresh Debian machine with the kit (`$PDK_ROOT/sky130A`), ngspice, Icarus Ve
     .ci/setup && make test    # set-up, then the tests of the measurements (gulltail/ on tests/cases/)
 
 `.ci/setup` installs what the project uses (apt: make, rsync; pip: numpy, pytest, matplotlib).
-`make plots` rewrites the datasheet plots in `docs/`; `make check-seq-cosim` runs gt_seq alone
+`make plots` rewrites the datasheet plots in `doc/`; `make check-seq-cosim` runs gt_seq alone
 through d_cosim. CI (`.ci/run`) runs the set-up, builds everything from source (`make all`), runs
 `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`.
@@ -131,5 +131,5 @@ only what its own deck wrote in that run.
 `design/` cells (one subcircuit a file), `rtl/` sequencer and its d_cosim wrapper, `benches/`
 ngspice decks and their post scripts, `gulltail/` measurements (THD, gain from a sine, PSRR,
 settling, loop margins, frozen noise) tested in `tests/` on `tests/cases/`, `signoff/`
-configuration and pending list, `docs/` (datasheet, plots and their generator `docs/plots.py`,
+configuration and pending list, `doc/` (datasheet, plots and their generator `doc/plots.py`,
 `failures.md`, `review.md`), `Makefile`, `.ci/`.

@@ -85,7 +85,7 @@ gives them no 1/f term.
 
 ![wake-up](function_tt.png)
 
-Both made by `make plots` (docs/plots.py) from the ac and function benches at tt, schematic.
+Both made by `make plots` (doc/plots.py) from the ac and function benches at tt, schematic.
 
 ## Current budget (tt, design values)
 
