@@ -1,6 +1,8 @@
 * ac: differential gain of the Gull-Tail macro, electrodes through 2 x 10 kOhm, 2 pF MiM on OUT.
-* Also the operating point that the small-signal benches share: the gigaohm inputs must sit at
-* VREF (vin_err_mv), found with .nodeset and a gmin far below the pseudo-resistors' conductance.
+* Also the operating point that the small-signal benches share, found with .nodeset and a gmin far
+* below the pseudo-resistors' conductance: the gigaohm inputs must sit at VREF (vin_err_mv), and
+* the nodes that drive them through the pseudo-resistors must sit where the inputs do
+* (out_offset_mv: the larger of |OUT - VREF| and |MID - RAW|, junction leakage times R_PR).
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
@@ -33,7 +35,12 @@ if 1000*abs(v(xdut.xch.inp)-v(vref)) > vin_err_mv
 end
 let vref_v = v(vref)
 let out_v = v(out)
-print vin_err_mv vref_v out_v
+* steady state of the gigaohm nodes' drivers: |OUT - VREF| and |MID - RAW| (leakage times R_PR)
+let out_offset_mv = 1000*abs(v(out)-v(vref))
+if 1000*abs(v(xdut.mid)-v(xdut.raw)) > out_offset_mv
+  let out_offset_mv = 1000*abs(v(xdut.mid)-v(xdut.raw))
+end
+print vin_err_mv vref_v out_v out_offset_mv
 ac dec 20 1 1meg
 let gdb = db(v(out))
 meas ac gain_min_db min gdb from=20 to=2k

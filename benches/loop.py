@@ -5,7 +5,8 @@ from pathlib import Path
 
 from gulltail import loop, wavefile
 
-RUNS = {"run": ["loop_run.dat"], "settle": ["loop_settle.dat"], "ref": ["loop_ref_light.dat", "loop_ref_heavy.dat"]}
+RUNS = {"run": ["loop_run.dat"], "settle": ["loop_settle.dat"], "ref": ["loop_ref_light.dat", "loop_ref_heavy.dat"],
+        "boost": ["loop_boost_run.dat", "loop_boost_settle.dat"]}
 
 
 def main():

@@ -3,9 +3,11 @@
 *  - amplifier loop, injected between OA (the OTA output, with the 2 pF MiM of the ADC) and FB (Cf,
 *    gt_pr and gt_fs of the inverting side): fast-settle switches open (run, beta ~ 1/107) and
 *    closed (settle, beta ~ 1, OUT also loaded by Cin through the switch and 10 kOhm);
+*  - the output-side booster loop of gt_ota (cn -> booster -> cascode gate -> cn), injected between
+*    cn and the booster's input cnb, in run and in settle mode;
 *  - reference follower gt_buf, injected between its out and fb: run mode with no second channel,
 *    and fast-settle mode with a second channel's in+ network (10 kOhm + 20 pF) on VREF as well.
-* The macro is wired as in gulltail.spice, with the two loops opened at the injection sources.
+* The macro is wired as in gulltail.spice, with the loops opened at the injection sources.
 * benches/loop.py (post) takes the least phase margin over every unity crossing and prints the
 * gain margins.
 .include $ROOT/design/gt_chan.spice
@@ -31,12 +33,15 @@ XPRM mid raw ga ga raw raw 0 gt_pr
 XFSM mid raw raw fsg vdd 0 gt_fs
 XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd 0 mid vfb vref ib_buf pd gt_buf
-XCH vdd 0 elp eln oa fb vref ib_ota fsg ga gb pd gt_chan
+XCH vdd 0 elp eln oa fb cn cnb vref ib_ota fsg ga gb pd gt_chan
 Cw_vref vref 0 20f
 XCL oa 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 * amplifier loop break: v(fb) - v(oa) = va; ia into fb
 Va fb oa 0 ac 0
 Ia 0 fb 0 ac 0
+* booster loop break (output side of gt_ota): v(cnb) - v(cn) = vc; ic into cnb
+Vc cnb cn 0 ac 0
+Ic 0 cnb 0 ac 0
 * reference loop break: v(vfb) - v(vref) = vb; ib into vfb
 Vb vfb vref 0 ac 0
 Ib 0 vfb 0 ac 0
@@ -70,6 +75,19 @@ let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_run.dat t_re t_im
 alter ia ac = 0
+* booster loop, run
+alter vc ac = 1
+ac dec 40 10 100meg
+let tv = -v(cn)/v(cnb)
+alter vc ac = 0
+alter ic ac = 1
+ac dec 40 10 100meg
+let ti = i(vc)/(1 - i(vc))
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_boost_run.dat t_re t_im
+alter ic ac = 0
 * 2. settle mode, amplifier loop
 alter vfs dc = $vddval
 op
@@ -80,11 +98,24 @@ alter va ac = 0
 alter ia ac = 1
 ac dec 40 10 100meg
 let ti = i(va)/(1 - i(va))
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_settle.dat t_re t_im
 alter ia ac = 0
+* booster loop, settle
+alter vc ac = 1
+ac dec 40 10 100meg
+let tv = -v(cn)/v(cnb)
+alter vc ac = 0
+alter ic ac = 1
+ac dec 40 10 100meg
+let ti = i(vc)/(1 - i(vc))
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_boost_settle.dat t_re t_im
+alter ic ac = 0
 * 3. reference loop, run mode, one channel
 alter vfs dc = 0
 op
@@ -95,7 +126,7 @@ alter vb ac = 0
 alter ib ac = 1
 ac dec 40 10 100meg
 let ti = i(vb)/(1 - i(vb))
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_ref_light.dat t_re t_im
@@ -111,7 +142,7 @@ alter vb ac = 0
 alter ib ac = 1
 ac dec 40 10 100meg
 let ti = i(vb)/(1 - i(vb))
-let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_ref_heavy.dat t_re t_im

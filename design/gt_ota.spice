@@ -16,10 +16,14 @@ XM2 x2 inp cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=2 m=4 mult=4 ad=7.25 as=7.25
 XM1C d1 vc x1 x1 sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM2C o1 vc x2 x2 sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * cascode gate vc follows cs: the pair's Vsd holds under common mode (CMRR)
-* lvt 1/4 at 1/10 of a side's current: ~0.16 V more Vsg than a cascode, at every corner
+* lvt 1/4 at 1/8 of a side's current: ~0.16 V more Vsg than a cascode, at every corner
 XMS vc vc cs cs sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* its sink: 1/8 of a mirror device
-XMK vc d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=7.58 ps=7.58
+* its sink: one PMOS unit (0.25 uA) mirrored 1:1, set by ib alone (a sink driven from d1 let
+* the OTA rest with no current: failures)
+XMKP kp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKPC kb ib kp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMKD kb kb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=7.58 ps=7.58
+XMK vc kb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=7.58 ps=7.58
 
 * ---- NMOS mirror: lvt 24/8 (192 um^2; lvt: lower flicker and Vgs, room for the pair cascodes)
 XM3L c1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -54,8 +58,4 @@ XPD3 o1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XPD4 g5l pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD5 g5r pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- estimated wire loads (gone once drawn)
-Cw_o1 o1 vss 5f
-Cw_cn cn vss 5f
-Cw_oa oa vss 5f
 .ends gt_ota

@@ -16,7 +16,7 @@ XPRM mid raw ga ga raw raw vss gt_pr
 XFSM mid raw raw fsg vdd vss gt_fs
 XCMID mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd vss mid vref vref ib_buf pd gt_buf
-XCH vdd vss elp eln out out vref ib_ota fsg ga gb pd gt_chan
+XCH vdd vss elp eln out out cn cn vref ib_ota fsg ga gb pd gt_chan
 * estimated wire load: VREF runs ~200 um of met2 to the channel and the ADC
 Cw_vref vref vss 20f
 .ends gulltail
