@@ -17,7 +17,7 @@ XPRN inn fb ga gb vref fb vss gt_pr
 XPRP inp vref ga ga vref vref vss gt_pr
 XFSN inn fb vref fsg vdd vss gt_fs
 XFSP inp vref vref fsg vdd vss gt_fs
-XOTA vdd vss inp inn oa cn cnb ib pd gt_ota
+XOTA vdd vss inp inn oa o1 cn cnb ib pd gt_ota
 * ---- estimated wire loads: ~100 um of met2 on INN and INP, ~60 um on cn
 Cw_inn inn vss 10f
 Cw_inp inp vss 10f

@@ -1,6 +1,7 @@
 * gt_ota: two-stage OTA, cascode-node compensation
-* Cc (at the level above) runs from oa to cn; cnb, the output-side booster's input, joins cn above
-.subckt gt_ota vdd vss inp inn oa cn cnb ib pd
+* Cc (at the level above) runs from oa to cn; cnb, the output-side booster's input, joins cn above;
+* o1, the second-stage gate, is a probe pin
+.subckt gt_ota vdd vss inp inn oa o1 cn cnb ib pd
 * ---- PMOS bias: self-cascode units, 2/8 under 8/1 (16x the W/L: ~0.18 V left to the long one)
 * ib 0.5 uA in: two units of 0.25 uA
 XMB ibx ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
