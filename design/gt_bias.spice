@@ -1,14 +1,6 @@
-* gt_bias: current references of Gull-Tail, mirrored from the IBIAS pin.
-* IBIAS (1 uA, sourced into the pin by the MCU's reference) flows into a self-cascode NMOS diode
-* (MN0 under MC0, common gate g): the long bottom device sets the current, the wide top device
-* holds the bottom one's drain at ~0.15 V, so each output (MNk under MCk, same gate) is a cascoded
-* sink whose cascode bias is made from IBIAS itself: no self-biased loop, no start-up state.
-* Ports: vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs ib_pr (outputs sink current from the blocks' ib pins).
-*   ib_ota 1 uA, ib_buf 0.5 uA, ib_spare 1 uA (second channel; sinks nothing while unconnected),
-*   ib_fs 0.1 uA (gt_ramp: the slope of the fast-settle switches' gate ramp),
-*   ib_pr 0.1 uA (gt_prb: the gate biases of the pseudo-resistors).
-*   pd = 1: IBIAS blocked by the series switch MS (< 5 nA), g pulled to vss: every output off.
-* Junction areas: ad = as = 0.29 um x w, pd = ps = 2 (w + 0.29) um.
+* gt_bias: current references
+* IBIAS (1 uA from the MCU) into a self-cascode NMOS diode; each output a cascoded sink on the
+* same gate (no self-biased loop); pd = 1 blocks IBIAS and pulls the gate to vss
 .subckt gt_bias vdd vss ibias pd ib_ota ib_buf ib_spare ib_fs ib_pr
 * pdb = not pd
 XPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -19,13 +11,13 @@ XMS ibias pdb g vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMN0 s0 g vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * top 16/1: W/L 32x the bottom's, so the bottom device is left ~0.15 V of drain voltage
 XMC0 g g s0 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* ib_ota: 1:1
+* ib_ota: 1:2 (0.5 uA)
 XMN1 s1 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1 ib_ota g s1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ib_buf: 1:2 (half width: 2/8 under 8/1)
 XMN2 s2 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2 ib_buf g s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ib_spare: 1:1, for the second channel's OTA
+* ib_spare: 1:2, the second channel's OTA
 XMN3 s3 g vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC3 ib_spare g s3 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ib_fs: 1:9.5 (bottom 0.42/8, W/L 0.0525 against 0.5; top 1.68/1 keeps the 32x self-cascode

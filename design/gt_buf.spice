@@ -1,12 +1,5 @@
-* gt_buf: reference follower of Gull-Tail, VREF = MID, five transistors with a PMOS input.
-* A PMOS (lvt) pair leaves room for its tail at VREF = 0.63 V (ss_cold): Vsg(pair) ~ 0.45 V puts
-* the source at ~1.1 V, so the tail keeps ~0.5 V of the 1.62 V supply (an NMOS-input follower
-* would leave 0.08 to 0.16 V for its sink). The tail is a PMOS mirrored from ib inside the block.
-* Ports: vdd vss inp fb out ib pd   (fb is joined to out at the level above; inp is MID)
-*   ib: 0.5 uA sunk by gt_bias (IB_BUF); tail 0.5 uA: 1 uA in all.
-* Stability: output pole gm1/(Cout) is dominant; 2 pF of MiM inside keeps it so with no load,
-* and 2 x 20 pF more only lowers it. Mirror pole gm3/(2 Cgs3) ~ 5 MHz.
-* Junction areas: ad = as = 0.29 um x w, pd = ps = 2 (w + 0.29) um.
+* gt_buf: reference follower
+* five transistors, PMOS (lvt) input so the tail keeps room at VREF = 0.63 V; fb joins out above
 .subckt gt_buf vdd vss inp fb out ib pd
 * bias diode and tail: pfet_01v8 8/2 at 0.5 uA (Vdsat ~ 0.1 V)
 XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,12 +1,7 @@
-* gt_div: supply divider of Gull-Tail, RAW = 7/18 VDD (0.7 V at 1.8 V), ~1.8 MOhm (1 uA).
-* Eighteen equal res_high_po units (0.35 x 100 um, ~95 kOhm each at 325 Ohm/sq) in one
-* orientation, so the ratio holds over process and temperature; 11 above RAW, 7 below.
-* A series PMOS (on when pd = 0) opens the divider in power-down; RAW then falls to vss.
-* Ports: vdd vss pd raw
+* gt_div: supply divider
+* RAW = 7/18 vdd from eighteen equal res_high_po units in one orientation; pd = 1 opens it
 .subckt gt_div vdd vss pd raw
-* power-down switch: 4/1 pfet, Ron ~ 10 kOhm against 1.8 MOhm: ratio error ~0.2% (1.5 mV).
-* L = 1 um, not the minimum: a 2/0.15 switch leaked 47 nA at ff_hot with pd = 1 (short-channel
-* off current), half the power-down row.
+* power-down switch 4/1: ~10 kOhm on against 1.8 MOhm; L = 1, not 0.15 (off current at ff_hot)
 XSW top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRU1 top u1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRU2 u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -26,6 +21,6 @@ XRD4 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD5 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD6 d5 d6 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRD7 d6 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-* estimated wire load on RAW: ~50 um of met1 to the MID filter
+* estimated wire load: ~50 um of met1 on RAW
 Cw_raw raw vss 8f
 .ends gt_div
