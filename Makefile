@@ -78,3 +78,22 @@ plots: rtl
 	signoff sim signoff/gulltail.toml ac function --corner tt --samples 0 --out $(RUN_DIR)/plots
 	$(PYTHON) doc/plots.py ac $(RUN_DIR)/plots/spec/ac/tt/ac.dat doc/ac_tt.png
 	$(PYTHON) doc/plots.py function $(RUN_DIR)/plots/spec/function/tt/function.dat doc/function_tt.png
+
+# ---------------------------------------------------------------------------
+# Layout: the OTA core drawn by layout/gt_ota.py (klayout.db), and its picture
+# ---------------------------------------------------------------------------
+#
+#   make layout   build/gds/gt_ota.gds and doc/gt_ota_layout.png
+#   signoff run signoff/gt_ota.toml   DRC, LVS, extraction and the core's own row
+PYTHON_EXE ?= python3
+GDS_DIR := build/gds
+
+# always redrawn (about a second), so a changed script is never taken for an up-to-date GDS
+.PHONY: layout
+all: layout
+layout:
+	mkdir -p $(GDS_DIR)
+	$(PYTHON_EXE) layout/gt_ota.py $(GDS_DIR)/gt_ota.gds doc/gt_ota_layout.png
+
+clean::
+	rm -rf $(GDS_DIR)
