@@ -7,11 +7,13 @@
 XP0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA na ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- 1 nA -> ~2.5 pA: 100 NMOS units 1/2 against one 0.42/16 (weaker by ~4 in subthreshold)
-XNDA na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDB nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNA ga na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB gb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- 1 nA -> ~10 pA: 100 lvt NMOS diodes 1/2 against one standard 1.5/2; the threshold step
+* between the two types falls with temperature, so the replica current rises with it and R_PR
+* falls (0.85 Tohm at ss_cold, 0.60 at ff_hot): THD at the cold end, offset gain at the hot end
+XNDA na na vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDB nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=100 mult=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA ga na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNB gb nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ---- replicas: pfet_01v8 300/4 (W/L 75 against an element's 1/4), well on the source as the
 * elements'; four fingers, so the drain is two inner strips: its junction leaks fA at 70 C,
 * far below the replica current
