@@ -38,14 +38,15 @@ ROWS = [
         (1, 8, .5, "vss cnb g5r cnb vss"),         # XMAR, 2 x 8
         (1, 4.5, .5, "vss o1 oa o1 vss"),          # XM6, 2 x 4.5
         (1, 3, 8, "vc kb vss kb kb")])]),          # XMK, XMKD
-    ("PC", [("n", "vss", [(0, 7, 7, "vss g5l vss")]),         # XCBL gate capacitor
-            ("p", "x1", [(1, 15, 1, "x1 vc d1 vc x1")]),      # XM1C 2 x 15, well x1
-            ("p", "cs", [(1, 1, 4, "cs vc vc")]),             # XMS, well cs
-            ("p", "x2", [(1, 15, 1, "x2 vc o1 vc x2")]),      # XM2C 2 x 15, well x2
-            ("n", "vss", [(0, 7, 7, "vss g5r vss")])]),       # XCBR gate capacitor
-    # input pair: units of 2 x 12.5/2 (source outside), row ABBA over row BAAB, dummies on cs
+    ("PC", [("p", "cs", [(1, 1, 4, "cs vc vc")])]),             # XMS, in the pair's well
+    # input pair: units of 2 x 12.5/2 (source outside), row ABBA over row BAAB, dummies on cs;
+    # beside the second row its cascodes (3 x 10/1, wells on x1 and x2) and the booster capacitors
     ("PA", [("p", "cs", [(1, 12.5, 2, "cs cs cs inn x1 inn cs inp x2 inp cs inp x2 inp cs inn x1 inn cs cs cs")])]),
-    ("PB", [("p", "cs", [(1, 12.5, 2, "cs cs cs inp x2 inp cs inn x1 inn cs inn x1 inn cs inp x2 inp cs cs cs")])]),
+    ("PB", [("n", "vss", [(0, 7, 7, "vss g5l vss")]),                       # XCBL gate capacitor
+            ("p", "x1", [(1, 10, 1, "x1 vc d1 vc x1 vc d1")]),              # XM1C
+            ("p", "cs", [(1, 12.5, 2, "cs cs cs inp x2 inp cs inn x1 inn cs inn x1 inn cs inp x2 inp cs cs cs")]),
+            ("p", "x2", [(1, 10, 1, "o1 vc x2 vc o1 vc x2")]),              # XM2C
+            ("n", "vss", [(0, 7, 7, "vss g5r vss")])]),                     # XCBR gate capacitor
     ("P2", [("p", "vdd", [
         (0, 8, 1, rep("ct", "ib", "cs", 16)),      # XMTC
         (0, 8, 1, rep("po", "ib", "oa", 12)),      # XM7C
@@ -63,7 +64,7 @@ ROWS = [
 ]
 # tracks in a fixed order (the pair: x1 and x2 alike); the pair's drain and gate tracks run over
 # its whole group, so both sides have the same length of met2
-ORDER = {"PA": "cs inn inp x1 x2", "PB": "cs inn inp x1 x2"}
+ORDER = {"PA": "cs inn inp x1 x2", "PB": "vss g5l cs inn inp x1 x2"}
 FULL = {"PA": {"x1", "x2", "inn", "inp"}, "PB": {"x1", "x2", "inn", "inp"}}
 # trunk side of each net joined across rows (x1, inn left and x2, inp right, mirrored)
 LEFT = "x1 inn vss d1 c1 vc g5l pd pdb vdd ct ibx bl kb".split()
@@ -72,7 +73,7 @@ ALIKE = [("x1", "x2")]      # trunks drawn over the same span
 
 TAP = 0.41          # ring width (licon 0.17 + 0.12 each side)
 MARGIN = 0.5        # ring to devices
-PITCH = 0.6         # met2 tracks, met1 trunks
+PITCH = 0.5         # met2 tracks and met1 trunks: 0.3 wide, 0.2 apart
 GAP = 0.6           # islands in a group
 GAP_LVT = 1.0       # last regular island to the first lvt one
 GAP_WELL = 1.8      # rings in different wells (n-well spacing 1.27 + 2 x 0.18)
