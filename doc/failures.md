@@ -19,3 +19,6 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 12 | gt_prb | R_PR at ff_hot 7.4 Tohm against 1.3 Tohm at tt (one gt_pr with its replicas, DC sweep). | The replica's drain junction (4 x 5.8 um^2, reverse biased by Vb) leaked about as much as the 10 pA replica current at 70 C, so the replica, and every element with it, ran at a lower Vsg. | Replicas drawn with four fingers (drain on 2 of 5 strips: 2.9 um^2 each): 3.4 Tohm at ff_hot. |
 | 13 | gt_div | Power-down current 52 nA at ff_hot (analog blocks only). | The divider's series switch was a 2/0.15 pfet_01v8: 47 nA of short-channel off current at 1.98 V, 70 C. | 4/1 switch: 6.0 nA in all at ff_hot. |
 | 14 | benches | The first settle-mode noise estimate added the two Cin's spectra in power. | VREF's noise (divider, follower) is common to both inputs and cancels in the differential charge that the release freezes; adding the sides counted it twice over. | The estimate takes the spectrum of (INP - ELP) - (INN - ELN) through a noiseless bench probe. |
+| 15 | gt_ota layout | The first drawing was 203 um high, each row two to three times its height. | A row's track list took every strip and gate name as it came, so a net on several strips got a met2 track for each appearance. | One track per net in a row, in the order of first appearance: 138 um (127 um as now drawn). |
+| 16 | gt_ota layout | DRC on the tap rings: KLayout 202 licon.2, 202 ct.2 and 212 ct.1_b; Magic 404 mcon.2 and 201 licon.2. | Rows in one well share a ring side; each ring spread its contacts evenly over its own length, so two rings of different widths put cuts on the shared side 0 to 0.5 um apart, some overlapping. | Ring contacts on a fixed 0.5 um grid of the cell, 0.3 um clear of the ring's corners: both rings draw the same cuts on a shared side. |
+| 17 | gt_ota layout | LVS: 6 of 7 nfet_01v8_lvt, 12 of 14 pfet_01v8 and 24 of 26 nets in the layout; the a0 bench could not probe xdut.cs (net names are kept only on a match). | The layout followed the schematic from before XMK's gate was set by ib (XMKP, XMKPC, XMKD added) and o1 became a pin. | XMKD beside XMK on a shared vss strip, XMKP in the 2/8 rows (now five rows of seven), XMKPC in the cascode row, o1 labelled: 35 devices and 10 ports match. |
