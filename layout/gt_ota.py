@@ -4,6 +4,7 @@
 # the row for every net in it, met1 stubs from each source/drain strip and gate head up to its
 # track, and met1 trunks in a channel on each side joining a net's tracks across rows.
 # Usage: $PYTHON_EXE layout/gt_ota.py OUT.gds [OUT.png]
+import math
 import sys
 import klayout.db as db
 
@@ -155,7 +156,7 @@ def ring(lo, x0, y0, x1, y1, kind):
     for xa, ya, xb, yb in sides:                # contacts on a 0.5 um grid: shared sides agree
         vertical = xb - xa < yb - ya
         a, b = (y0, y1) if vertical else (x0, x1)
-        for k in range(int((a + 0.3) / 0.5) + 1, int((b - 0.3) / 0.5) + 1):
+        for k in range(math.ceil((a + 0.3) / 0.5), math.floor((b - 0.3) / 0.5) + 1):
             p = ((xa + xb) / 2, k * 0.5) if vertical else (k * 0.5, (ya + yb) / 2)
             lo.cut("licon", *p, 0.17)
             lo.cut("mcon", *p, 0.17)
