@@ -6,7 +6,8 @@
 * a wake-up with a live signal), and the larger current at +-250 mV (the output swing of the
 * 5 mVpp THD input): bounded by the bias.
 .include $ROOT/benches/harness.spice
-.option gmin=1e-18
+* itl1: up to 500 Newton steps for an operating point (the extracted core needed more than 100)
+.option gmin=1e-18 itl1=500
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias

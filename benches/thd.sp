@@ -5,7 +5,8 @@
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
-.option gmin=1e-18 trtol=1
+* itl1: up to 500 Newton steps for an operating point (the extracted core needed more than 100)
+.option gmin=1e-18 itl1=500 trtol=1
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias
