@@ -97,3 +97,24 @@ layout:
 
 clean::
 	rm -rf $(GDS_DIR)
+
+# ---------------------------------------------------------------------------
+# Long runs, outside CI (their results are recorded in doc/datasheet.md)
+# ---------------------------------------------------------------------------
+#
+#   make wake-long   three seconds from the wake-up at ff_hot, 10 mismatch samples: the end
+#                    state of OUT - VREF and MID - RAW against the operating point
+#   make corners-mismatch   ac, psrr and function with 10 samples at ss_cold and ff_hot_low
+LONG_DIR := build/long
+
+.PHONY: wake-long corners-mismatch
+wake-long: rtl layout
+	signoff sim signoff/long/wake.toml wake_long --corner ff_hot --samples 10 --out $(LONG_DIR)/wake
+
+corners-mismatch: rtl layout
+	for c in ss_cold ff_hot_low; do \
+	  signoff sim signoff/gulltail.toml ac psrr function --corner $$c --samples 10 --out $(LONG_DIR)/cxm_$$c || exit 1; \
+	done
+
+clean::
+	rm -rf $(LONG_DIR)

@@ -9,8 +9,7 @@
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
-* itl1: up to 500 Newton steps for an operating point (the extracted core needed more than 100)
-.option gmin=1e-18 itl1=500
+.option gmin=1e-18
 .param tclk={1/32768}
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}

@@ -6,8 +6,9 @@
 * a wake-up with a live signal), and the larger current at +-250 mV (the output swing of the
 * 5 mVpp THD input): bounded by the bias.
 .include $ROOT/benches/harness.spice
-* itl1: up to 500 Newton steps for an operating point (the extracted core needed more than 100)
-.option gmin=1e-18 itl1=500
+* itl1: up to 2000 Newton steps for an operating point (some samples of the extracted core
+* needed more than 500)
+.option gmin=1e-18 itl1=2000
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias

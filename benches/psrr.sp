@@ -10,8 +10,9 @@
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
-* itl1: up to 500 Newton steps for an operating point (the extracted core needed more than 100)
-.option gmin=1e-18 itl1=500
+* itl1: up to 2000 Newton steps for an operating point (some samples of the extracted core
+* needed more than 500)
+.option gmin=1e-18 itl1=2000
 Vdd vdd 0 dc {vdd} ac 0
 Vss vss 0 dc 0 ac 0
 Xref vdd ibias mcu_ibias

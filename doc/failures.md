@@ -22,3 +22,12 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 15 | gt_ota layout | The first drawing was 203 um high, each row two to three times its height. | A row's track list took every strip and gate name as it came, so a net on several strips got a met2 track for each appearance. | One track per net in a row, in the order of first appearance: 138 um (127 um as now drawn). |
 | 16 | gt_ota layout | DRC on the tap rings: KLayout 202 licon.2, 202 ct.2 and 212 ct.1_b; Magic 404 mcon.2 and 201 licon.2. | Rows in one well share a ring side; each ring spread its contacts evenly over its own length, so two rings of different widths put cuts on the shared side 0 to 0.5 um apart, some overlapping. | Ring contacts on a fixed 0.5 um grid of the cell, 0.3 um clear of the ring's corners: both rings draw the same cuts on a shared side. |
 | 17 | gt_ota layout | LVS: 6 of 7 nfet_01v8_lvt, 12 of 14 pfet_01v8 and 24 of 26 nets in the layout; the a0 bench could not probe xdut.cs (net names are kept only on a match). | The layout followed the schematic from before XMK's gate was set by ib (XMKP, XMKPC, XMKD added) and o1 became a pin. | XMKD beside XMK on a shared vss strip, XMKP in the 2/8 rows (now five rows of seven), XMKPC in the cascode row, o1 labelled: 35 devices and 10 ports match. |
+| 18 | gt_ota | Ripple on the VSS pin read 63 dB at tt and 47.6 dB at ff, 70 C, 1.62 V (psrr bench, both pins); the same as the common-mode rejection. | The pair's two drains sat at different voltages (the mirror's diode and the second stage's gate), so their output conductances differed; a common-mode input moves both drains' Vsd, and the difference is a differential current: 7e-4 V/V input-referred at tt, worse near the saturation edge at 1.62 V. | Cascodes on the pair whose gate follows the tail node (an lvt diode from cs), so the pair's Vsd holds; mirror and second stage lvt, so both cascode drains sit alike: >= 72 dB over corners and samples, extracted core. |
+| 19 | gt_ota | With the first pair cascodes the common-mode figure at ss_cold was 66 dB, worse than without them at tt. | Their wells were on cs: by body effect the cascode sources followed the tail node at 0.18 V/V, so the cascodes' own unequal output conductances converted. | Each cascode in a well on its own source. |
+| 20 | gt_ota | Function bench at ss_cold: gain -41.7 dB, OUT at the rail after the release; cs at VDD, both cascodes off. | The cascode gate's sink was mirrored from the NMOS mirror (d1): with no current in the mirror the sink was off, the gate rose to cs and the cascodes stayed off, a state with no current at all. | The sink is one PMOS unit from ib mirrored by an NMOS diode (XMKP, XMKPC, XMKD): it conducts whatever the OTA does. |
+| 21 | gt_pr, benches | The common-mode and VSS readings of one circuit moved from 0.0002 to 0.3 V/V between gmin 1e-18 and 1e-15, or between the Sparse and KLU solvers. | In the kit's model a pfet_01v8 1/20 at Vds ~ 0 changes its drain capacitance by ~10 fF with the sign of Vds (+9.6 fF reversed, -0.7 fF forward; one device at tt), and the pseudo-resistor's Vds are microvolts, set by the solver's noise; antiparallel pairs do not help, the model being symmetric under the swap. The jump scales with channel charge, G L^2. | Elements of L = 4 (four a pseudo-resistor): the readings now move between 78 and 104 dB with gmin and solver; the least is what the review table quotes. |
+| 22 | gt_pr | With 3 mV in series with the OTA input, OUT - VREF was 33 mV at ff_hot (offset gain 11) with eight elements, and MID 59 mV under RAW. | Each inner node of the INN side's half sat in the VREF well through two contacted p+ strips, and pfet_01v8's sidewall leaks ~1.5 pS/um at 70 C (lvt's ~0.3): the chain leaked to VREF along its length; the MID filter's wells were on VREF. | Four elements with uncontacted inner strips, the switch's gigaohm side on an inner strip, MID filter wells on RAW, and a replica current that rises with temperature (R_PR 0.60 Tohm at ff_hot): offset gain 3.2 at ff_hot, MID at RAW. Still above 1: pending (gj_rpr). |
+| 23 | gt_pr | pfet_01v8_lvt elements: R_PR 0.9 Gohm at ff_hot. | At Vsg = 0 the lvt replica already passed more than its 2.5 pA sink at 70 C, so the gate bias fell to VREF and the elements conducted. | pfet_01v8 elements and replicas. |
+| 24 | gt_pr | Two elements (1/8, one a half): THD -55 dB at ss_cold. | Across two elements the chain saturates well inside the 250 mV swing, and its bounded current is a larger share of Cf's. | Four elements, and R_PR highest at the cold end. |
+| 25 | benches | One mismatch sample of the psrr bench on the extracted core reached its operating point only by ngspice's transient fallback. | 100 Newton steps, ngspice's limit, were too few for that sample; gmin and source stepping then failed. | itl1 = 2000 in every operating-point bench: each of three samples that had failed (under signoff's start-up file, ngbehavior = hsa) then converged; a finer source stepping made one of them fail. |
+| 26 | benches | The first long wake-up run read OUT - VREF up to 95 mV at 4 ms (ff_hot samples), where the function bench reads at most 4.4 mV. | A 200 us time step cannot follow the release and its settling; the figure was the step's, not the circuit's. | The long run reports only the end state; the settle window stays with the function bench. |
