@@ -63,14 +63,16 @@ ROWS = [
     ("P6", [("p", "vdd", [(0, 2, 8, rep("po", "ib", "vdd", 5) + " ib ct ib vdd")])]),
     ("P7", [("p", "vdd", [(0, 2, 8, "bl ib vdd ib ibx ib vdd ib br"), (0, 2, 8, "kp ib vdd")])]),
 ]
-# tracks in a fixed order (the pair: x1 and x2 alike); the pair's drain and gate tracks run over
-# its whole group, so both sides have the same length of met2
-ORDER = {"PA": "cs inn inp x1 x2", "PB": "vss g5l cs inn inp x1 x2"}
+# tracks in a fixed order: the pair's second row has the first row's order with the sides swapped,
+# so inn and inp (and x1 and x2) meet the same neighbours and crossings; the pair's drain and gate
+# tracks run over its whole group, so both sides have the same length of met2
+ORDER = {"PA": "x1 x2 inp inn cs", "PB": "x2 x1 inn inp cs"}
 FULL = {"PA": {"x1", "x2", "inn", "inp"}, "PB": {"x1", "x2", "inn", "inp"}}
-# trunk side of each net joined across rows (x1, inn left and x2, inp right, mirrored)
-LEFT = "x1 inn vss d1 c1 vc g5l pd pdb vdd ct ibx bl kb".split()
+# trunk side of each net joined across rows (x1, inn left and x2, inp right, mirrored; cs on both
+# sides, so each input trunk lies between its own x and cs)
+LEFT = "x1 inn cs vss d1 c1 vc g5l pd pdb vdd ct ibx bl kb".split()
 RIGHT = "x2 inp cs cn o1 g5r oa ib po br kp".split()
-ALIKE = [("x1", "x2")]      # trunks drawn over the same span
+ALIKE = [("x1", "x2"), ("inn", "inp")]      # trunks drawn over the same span
 
 TAP = 0.41          # ring width (licon 0.17 + 0.12 each side)
 MARGIN = 0.5        # ring to devices
@@ -245,8 +247,8 @@ def route(lo, rows):
             if k == len(cols):
                 cols.append([])
             cols[k].append((a, b))
-            trunk[net] = x0 + k * step
-            lo.box("m1", trunk[net] - 0.15, a - 0.235, trunk[net] + 0.15, b + 0.235)
+            trunk.setdefault(net, []).append(x0 + k * step)
+            lo.box("m1", trunk[net][-1] - 0.15, a - 0.235, trunk[net][-1] + 0.15, b + 0.235)
     missing = {n for r in rows for n in r["tracks"] if len(span[n]) > 1} - set(trunk)
     assert not missing, f"nets on several rows with no trunk side: {missing}"
     labelled = set()
@@ -256,9 +258,9 @@ def route(lo, rows):
             xs = [sx for sx, _, n in r["stubs"] if n == net]
             if net in full:
                 xs += [x for b in r["boxes"] if b[1] == "cs" for x in b[2:]]
-            if net in trunk:
-                xs.append(trunk[net])
-                lo.cut("via", trunk[net], yt, 0.15)
+            for xt in trunk.get(net, []):
+                xs.append(xt)
+                lo.cut("via", xt, yt, 0.15)
             for kind, body, xa, xb in r["boxes"]:        # the ring of this net: a via where it crosses
                 if body == net:
                     for xs_ in (xa + TAP / 2, xb - TAP / 2):
@@ -267,7 +269,7 @@ def route(lo, rows):
             lo.box("m2", min(xs) - 0.2, yt - 0.15, max(xs) + 0.2, yt + 0.15)
             if net in PORTS and net not in labelled:
                 labelled.add(net)
-                xp = trunk.get(net, min(xs))
+                xp = trunk.get(net, [min(xs)])[0]
                 lo.box("m2pin", xp - 0.15, yt - 0.15, xp + 0.15, yt + 0.15)
                 for layer in ("m2lbl", "m2pin"):
                     lo.top.shapes(lo.idx[layer]).insert(db.DText(net, db.DTrans(xp, yt)))

@@ -31,3 +31,4 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 24 | gt_pr | Two elements (1/8, one a half): THD -55 dB at ss_cold. | Across two elements the chain saturates well inside the 250 mV swing, and its bounded current is a larger share of Cf's. | Four elements, and R_PR highest at the cold end. |
 | 25 | benches | One mismatch sample of the psrr bench on the extracted core reached its operating point only by ngspice's transient fallback. | 100 Newton steps, ngspice's limit, were too few for that sample; gmin and source stepping then failed. | itl1 = 2000 in every operating-point bench: each of three samples that had failed (under signoff's start-up file, ngbehavior = hsa) then converged; a finer source stepping made one of them fail. |
 | 26 | benches | The first long wake-up run read OUT - VREF up to 95 mV at 4 ms (ff_hot samples), where the function bench reads at most 4.4 mV. | A 200 us time step cannot follow the release and its settling; the figure was the step's, not the circuit's. | The long run reports only the end state; the settle window stays with the function bench. |
+| 27 | gt_ota layout | In the C-only extraction (Magic) the two inputs saw different wiring: inn 4.83 fF to vss against inp's 1.68 fF, inp 5.33 fF to x1 against inn's 0.25 fF to x2, 18.8 against 18.1 fF to cs. A common-mode input reaches both inputs through 20 pF, so each femtofarad of difference costs about -80 dB of common-mode and ground rejection. | Both pair rows put their tracks in one order (inn, inp, x1, x2), so inp lay beside x1 in both rows. The inn trunk ran beside the vss trunk, the inp trunk beside cs. The second row's vss, g5l and vc tracks crossed only the left pair trunks, and its cs track only the right ones. | The second pair row takes the first row's track order with the sides swapped, and the pair's tracks sit below the row's other tracks. The inn and inp trunks share one span, and cs has a trunk on each side between the input trunk and the rest. Every inn/inp pair (vss, own x, other x, cs, vc, g5) now agrees within 0.11 fF, and every x1/x2 pair within 0.16 fF; 8909 um^2. |
