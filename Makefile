@@ -65,18 +65,19 @@ test:
 RUN_DIR := build/run
 
 .PHONY: run
-run: rtl
+run: rtl layout
 	signoff sim signoff/gulltail.toml function --corner tt --samples 0 --out $(RUN_DIR)/sim
 	$(PYTHON) doc/plots.py function $(RUN_DIR)/sim/spec/function/tt/function.dat $(RUN_DIR)/function_tt.png
 
 clean::
 	rm -rf $(RUN_DIR)
 
-# Datasheet plots (committed in doc/): ac and function benches at tt, schematic
+# Datasheet plots (committed in doc/): ac, psrr and function benches at tt, extracted OTA core
 .PHONY: plots
-plots: rtl
-	signoff sim signoff/gulltail.toml ac function --corner tt --samples 0 --out $(RUN_DIR)/plots
+plots: rtl layout
+	signoff sim signoff/gulltail.toml ac psrr function --corner tt --samples 0 --out $(RUN_DIR)/plots
 	$(PYTHON) doc/plots.py ac $(RUN_DIR)/plots/spec/ac/tt/ac.dat doc/ac_tt.png
+	$(PYTHON) doc/plots.py psrr $(RUN_DIR)/plots/spec/psrr/tt/psrr.dat doc/psrr_tt.png
 	$(PYTHON) doc/plots.py function $(RUN_DIR)/plots/spec/function/tt/function.dat doc/function_tt.png
 
 # ---------------------------------------------------------------------------
