@@ -51,6 +51,9 @@ Ib 0 vfb 0 ac 0
 Rch2 vref ch2 1e15
 XCH2 ch2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=100 mult=100
 .nodeset v(xch.inn)={0.389*vdd} v(xch.inp)={0.389*vdd} v(mid)={0.389*vdd} v(oa)={0.389*vdd} v(vref)={0.389*vdd}
+* OTA nodes near where they settle: the operating point of these high-gain loops converges from there
+.nodeset v(xch.xota.cs)={0.389*vdd+0.5} v(xch.xota.x1)={0.389*vdd+0.3} v(xch.xota.x2)={0.389*vdd+0.3} v(xch.xota.vc)={0.389*vdd-0.1}
+.nodeset v(xch.xota.d1)=0.46 v(xch.o1)=0.46 v(cn)=0.35 v(xch.xota.c1)=0.35 v(xch.xota.g5l)=1.0 v(xch.xota.g5r)=1.0
 .control
 set num_threads=1
 set wr_singlescale
