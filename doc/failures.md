@@ -29,6 +29,6 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 22 | gt_pr | With 3 mV in series with the OTA input, OUT - VREF was 33 mV at ff_hot (offset gain 11) with eight elements, and MID 59 mV under RAW. | Each inner node of the INN side's half sat in the VREF well through two contacted p+ strips, and pfet_01v8's sidewall leaks ~1.5 pS/um at 70 C (lvt's ~0.3): the chain leaked to VREF along its length; the MID filter's wells were on VREF. | Four elements with uncontacted inner strips, the switch's gigaohm side on an inner strip, MID filter wells on RAW, and a replica current that rises with temperature (R_PR 0.60 Tohm at ff_hot): offset gain 3.2 at ff_hot, MID at RAW. Still above 1: pending (gj_rpr). |
 | 23 | gt_pr | pfet_01v8_lvt elements: R_PR 0.9 Gohm at ff_hot. | At Vsg = 0 the lvt replica already passed more than its 2.5 pA sink at 70 C, so the gate bias fell to VREF and the elements conducted. | pfet_01v8 elements and replicas. |
 | 24 | gt_pr | Two elements (1/8, one a half): THD -55 dB at ss_cold. | Across two elements the chain saturates well inside the 250 mV swing, and its bounded current is a larger share of Cf's. | Four elements, and R_PR highest at the cold end. |
-| 25 | benches | One mismatch sample of the psrr bench on the extracted core reached its operating point only by ngspice's transient fallback. | 100 Newton steps, ngspice's limit, were too few for that sample; gmin and source stepping then failed. | itl1 = 2000 in every operating-point bench: each of three samples that had failed (under signoff's start-up file, ngbehavior = hsa) then converged; a finer source stepping made one of them fail. |
+| 25 | benches | Mismatch samples of the psrr and ac benches on the extracted core (one at tt, two at ss_cold) reached their operating point only by ngspice's transient fallback, or not at all; which sample failed changed with the options tried. | Newton started the OTA's high-gain loops (cascodes, boosters, the bootstrapped cascode gate) far from their solution; the start-up file that signoff gives ngspice (ngbehavior = hsa) changed which samples converged, so runs of the bare deck had hidden it. | Nodesets for the OTA's inner nodes near where they settle, and itl1 = 2000: the four failing samples converge. |
 | 26 | benches | The first long wake-up run read OUT - VREF up to 95 mV at 4 ms (ff_hot samples), where the function bench reads at most 4.4 mV. | A 200 us time step cannot follow the release and its settling; the figure was the step's, not the circuit's. | The long run reports only the end state; the settle window stays with the function bench. |
 | 27 | gt_ota layout | In the C-only extraction (Magic) the two inputs saw different wiring: inn 4.83 fF to vss against inp's 1.68 fF, inp 5.33 fF to x1 against inn's 0.25 fF to x2, 18.8 against 18.1 fF to cs. A common-mode input reaches both inputs through 20 pF, so each femtofarad of difference costs about -80 dB of common-mode and ground rejection. | Both pair rows put their tracks in one order (inn, inp, x1, x2), so inp lay beside x1 in both rows. The inn trunk ran beside the vss trunk, the inp trunk beside cs. The second row's vss, g5l and vc tracks crossed only the left pair trunks, and its cs track only the right ones. | The second pair row takes the first row's track order with the sides swapped, and the pair's tracks sit below the row's other tracks. The inn and inp trunks share one span, and cs has a trunk on each side between the input trunk and the rest. Every inn/inp pair (vss, own x, other x, cs, vc, g5) now agrees within 0.11 fF, and every x1/x2 pair within 0.16 fF; 8909 um^2. |
