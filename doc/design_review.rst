@@ -27,13 +27,14 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - high
      - Regulated cascodes (lvt boosters), 0.4 pF MOS gate on each booster output; 6 um T-switch.
      - loop bench, pm_settle, every corner
-     - 54.8 to 69.4 deg (>= 45), gain margin >= 11.7 dB; schematic.
+     - 54.3 to 68.7 deg (>= 45), gain margin >= 11.7 dB; extracted OTA core.
    * - R2
      - Reference ripple reaches the ADC through OUT - VREF.
      - high
      - MID filter (gt_pr, gt_fs, 10 pF) before the follower; readings of OUT - VREF.
      - psrr bench, OUT and OUT - VREF on both pins
-     - VDD readings 110 to 115 dB at 1 kHz; the worst reading is the VSS one (V1).
+     - VDD readings 110 to 113 dB at 1 kHz (nominal corners); the worst reading is the VSS
+       one (V1).
    * - R3
      - An NMOS-input reference follower has no room for its tail at VREF = 0.63 V.
      - high
@@ -45,14 +46,14 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - high
      - T-switch, both devices in one well on the middle node, clamped to VREF while open.
      - thd bench, every corner
-     - -58.5 (ss_cold) to -66.4 dB; schematic.
+     - -62.2 (ff_hot) to -65.3 dB; extracted OTA core.
    * - R5
      - Junction leakage times the pseudo-resistance pulls the inputs off VREF.
      - high
      - No n+ or well junction on INP/INN; every junction on them sits near 0 V; junction areas on
        every device; wells of the pseudo-resistors on driven nodes.
      - ac bench, vin_err_mv (op, gmin 1e-18)
-     - <= 0.017 mV at the corners; <= 2.2 mV over the samples (that is the OTA's offset).
+     - <= 0.015 mV at the corners; <= 2.4 mV over the samples (that is the OTA's offset).
    * - R6
      - Power-up with PD low leaves gt_seq's flops at random.
      - medium
@@ -66,32 +67,34 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - .nodeset, gmin 1e-18, and a post that fails on ngspice's transient fallback; the function
        bench starts from power-down.
      - op_fallbacks in every op bench; function bench input errors before release
-     - op_fallbacks = 0 everywhere; input errors < 1e-6 mV. The OTA's zero-current state was
-       found this way (V1 fix, doc/failures.md).
+     - op_fallbacks = 0 in every op bench; input errors < 1e-6 mV. The OTA's zero-current state
+       was found by the function bench (doc/failures.md, 20). The function bench's own start in
+       power-down at ss_cold (every block off) is found by ngspice's transient op; signoff
+       notes it.
    * - R8
      - THD where the pseudo-resistor is lowest.
      - medium
      - Bounded pseudo-resistor, mirrored about its middle; R_PR set by a replica.
      - thd bench; prres bench
-     - THD <= -58.5 dB; R_PR 0.52 to 1.41 Tohm.
+     - THD <= -62.2 dB; R_PR 0.60 to 0.85 Tohm, R_PR Cf <= 0.17 s.
    * - R9
      - NMOS mirror flicker.
      - medium
      - Mirror of nfet_01v8_lvt 24/8 (lower flicker coefficient and Vgs), pair 4 x 25/2 a side.
      - noise bench, contributions by device
-     - 4.66 to 4.98 uVrms in all; mirror 2.8 uV a device, pair 1.8 uV.
+     - 4.69 to 4.98 uVrms in all; mirror 2.8 uV a device, pair 1.8 uV (tt).
    * - R10
      - CI time.
      - low
      - Short decks; faults aimed at short benches.
      - CI's sign-off time (README)
-     - See README.
+     - See README (CI time).
    * - R11
      - Noise frozen at release.
      - medium
      - Gate ramp from IBIAS (~280 us); a .noise estimate.
      - noise bench, frozen_out_mvrms (estimate)
-     - 2.15 to 2.55 mVrms at OUT against the project row's 2.0: pending (V8).
+     - 2.15 to 2.55 mVrms at OUT (estimate) against the project row's 2.0: pending (V8).
    * - S1
      - The OTA's own noise frozen over its full bandwidth was left out of the settle budget.
      - medium
@@ -102,9 +105,9 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - A wake-up with a live signal has no bounded recovery: the zero-bias pseudo-resistor has
        no maximum.
      - high
-     - Biased pseudo-resistor with a replica: R_PR Cf <= 0.29 s (pr_tau).
+     - Biased pseudo-resistor with a replica: R_PR Cf <= 0.17 s (pr_tau).
      - prres bench
-     - pr_tau 0.10 to 0.29 s (<= 1). The wake-up with the input present waits on the model:
+     - pr_tau 0.12 to 0.17 s (<= 1). The wake-up with the input present waits on the model:
        pending (wake_signal).
    * - V1
      - The VSS reading is the common-mode rejection in disguise: 63 dB at tt, 47.6 dB at ff, 70 C,
@@ -117,26 +120,33 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        the mirror and second stage made lvt so that both cascode drains sit alike.
      - psrr bench (both pins, four readings), cmrr_50 (project row), 10 samples; the same bench
        with gmin 1e-15 and with the KLU solver (once, outside CI)
-     - Worst of four readings >= 77.8 dB over corners x samples (schematic); cmrr_50 >= 78.5 dB.
-       The VSS and common-mode readings move between 78 and 104 dB with gmin and solver (the
-       kit's charge model of the pseudo-resistor elements near Vds = 0, doc/failures.md); the VDD
-       readings hold within 1 dB. With Cc in the Miller position the VSS sor_100k moves from 53.3
-       to 50.2 dB at tt and from 51.4 to 52.2 dB at ff_hot_low: in this OTA the Miller position
-       loses the settle-mode phase margin (66 to 33 deg), which the planted fault uses.
+     - Worst of four readings (extracted OTA core): 77.0 to 103.8 dB at the nominal corners;
+       >= 75.9 dB over the samples at tt, ss_cold and ff_hot_low; cmrr_50 >= 75.8 dB. Before the
+       inputs were routed as mirror images in the layout, ff_hot read 69.8 dB (doc/failures.md,
+       27). On the schematic the VSS and common-mode readings moved between 78 and 104 dB with
+       gmin and solver (the kit's charge model of the pseudo-resistor elements near Vds = 0,
+       doc/failures.md, 21); the VDD readings hold within 1 dB. With Cc in the Miller position
+       (the planted fault's copy, extracted core) the VSS sor_100k falls from 52.1 to 47.0 dB at
+       tt and from 50.7 to 46.4 dB at ff_hot_low, the VDD one from 55.1 to 53.0 dB, the VSS
+       psrr at 1 kHz holds, and the settle-mode phase margin falls from 65.8 to 32.4 deg: the
+       fault fails pm_settle.
    * - V2
      - Offset multiplied by the input-side junctions: G_j R_PR ~ 16 at 70 C; with 3 mV in series,
        OUT 130 mV off VREF, gain_low and THD fail.
      - high
-     - Three attempts, each recorded: (1) eight short elements: G_j R_PR ~ 10; (2) two elements,
-       one a half: ~1.8, but THD -55 dB at ss_cold; (3) four 1/4 elements with uncontacted inner
-       strips, switch with the gigaohm node on an inner strip, MID filter wells on RAW: ~5 at
-       70 C. Below 1 needs R_PR under ~0.2 Tohm at 70 C, which the 20 Hz gain and THD forbid
-       with these junctions: listed (gj_rpr).
+     - Four attempts, each recorded (3 mV in series with the OTA input at ff_hot, a scratch
+       copy): (1) eight short elements: G_j R_PR ~ 10; (2) two elements, one a half: ~1.8, but
+       THD -55 dB at ss_cold; (3) four 1/4 elements with uncontacted inner strips, the switch's
+       gigaohm side on an inner strip, MID filter wells on RAW: ~5; (4) as (3) with a replica
+       current that rises with temperature (R_PR 0.60 Tohm at ff_hot, 0.85 at ss_cold): 2.2,
+       THD -57.4 dB with the 3 mV. Below 1 needs a smaller R_PR at 70 C than THD allows with
+       these junctions: listed (gj_rpr).
      - ac bench out_offset (project row, 10 samples); 3 mV in series with the OTA input at ff_hot
        (scratch copy, once); wake_long (3 s from the wake-up at ff_hot, 10 samples, outside CI)
-     - out_offset <= 2.3 mV at tt samples, 5.6 to 15.0 mV at ff_hot_low samples (<= 20);
-       MID - RAW ~0. 3 mV in series: OUT - VREF 18 mV at ff_hot, gain_low 39.83 dB, THD
-       -60.0 dB. wake_long ends within 0.15 mV of the operating point in all 10 samples.
+     - out_offset <= 2.44 mV at tt samples, 0.10 to 7.67 mV at ff_hot_low samples (<= 20);
+       MID - RAW < 0.1 mV. 3 mV in series: OUT - VREF 9.7 mV at ff_hot, THD -57.4 dB.
+       wake_long (extracted OTA core) ends within 0.23 mV of the operating point in all 10
+       samples; the worst sample -7.49 mV at the operating point, -7.71 mV after 3 s.
    * - V3
      - The operating-point check watches only the virtual ground.
      - medium
@@ -148,25 +158,27 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - high
      - Cascoded pair (A0 far above 80 dB), pair 25/2 (gm1 up, input capacitance down).
      - ac bench, 10 samples at tt, and at ss_cold and ff_hot_low once; gt_ota a0 row
-     - gain_low >= 39.76 dB (tt samples), >= 39.72 dB (ss_cold samples); gain_high <= 40.05 dB.
+     - gain_low >= 39.76 dB (tt samples), >= 39.70 (ss_cold samples), >= 39.79 (ff_hot_low
+       samples); gain_high <= 40.06 dB; a0 101.3 to 105.8 dB (extracted core). At the crossing
+       ff, 70 C, 1.62 V with passives high gain_low is 39.69 dB (datasheet, crossings).
    * - V5
      - THD margin 1.5 dB at ff, 70 C, 1.62 V.
      - medium
      - Cascoded, balanced first stage; bounded pseudo-resistor.
      - thd bench at four corners; with 3 mV in series at ff_hot (once)
-     - -66.4 dB at ff_hot_low; -60.0 dB at ff_hot with 3 mV in series (3-sigma offset ~2.3 mV).
+     - -62.5 dB at ff_hot_low; -57.4 dB at ff_hot with 3 mV in series (3-sigma offset ~2.4 mV).
    * - V6
      - The booster loops have no margin of their own on any bench.
      - medium
      - Booster input brought out (cnb), joined to cn at the channel; Middlebrook injection there.
      - loop bench, pm_boost (project row), run and settle mode
-     - 83.6 to 87.6 deg, gain margin >= 11.9 dB.
+     - 83.3 to 87.2 deg, gain margin >= 11.7 dB.
    * - V7
      - Noise 8.49 uVrms, 1.5 dB of margin, all flicker of the mirror.
      - medium
      - lvt mirror, larger pair area.
      - noise bench, contributions
-     - 4.66 to 4.98 uVrms (target 7).
+     - 4.69 to 4.98 uVrms (target 7).
    * - V8
      - The frozen_noise row lies under the kT/C floor.
      - medium

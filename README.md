@@ -3,16 +3,16 @@
 Gull-Tail is a power-gated ECG/EMG amplifier macro for a SKY130 wearable microcontroller: two
 electrodes in (each through 10 kOhm), 40 dB of AC-coupled differential gain from 20 Hz to 2 kHz into
 the 2 pF sampling capacitor of the MCU's ADC, around a buffered 0.7 V reference, from 1.62 to 1.98 V
-and 0 to 70 C, at 11.4 uA active and 6 nA in power-down. Its OTA uses indirect compensation: the
+and 0 to 70 C, at 10.7 uA active and 6 nA in power-down. Its OTA uses indirect compensation: the
 compensation capacitor returns from the output to the low-impedance cascode source node (`cn`) of the
 first stage's NMOS load, not to the second-stage gate, so supply ripple is not coupled onto the
 output the way a Miller capacitor couples it. A wake-up sequencer (SystemVerilog) holds fast-settle
 switches across the gigaohm bias elements while the circuit wakes, then lets them go slowly.
 
 Every block is hand-written SPICE on the kit's 1.8 V devices, cap_mim_m3_1 and res_high_po
-(`design/`); nothing ideal stands in or between the blocks. This is the first whole circuit: every
-block is a first cut on transistors, simulated as a schematic (with junction areas and estimated wire
-loads); nothing is drawn yet.
+(`design/`); nothing ideal stands in or between the blocks. The OTA core is drawn
+(`layout/gt_ota.py`) and every sign-off bench simulates its extraction; the other blocks are
+simulated from their schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ ELP -[10k]-||Cin 20p-+------------------------------------------ INP
                      +-- gt_pr (ga | ga) ---------- VREF
                      +-- gt_fs (T) ---------------- VREF
 VDD -gt_div- RAW -[gt_pr || gt_fs]- MID =Cmid 10p -gt_buf (PMOS-input 5T follower)- VREF (to the ADC too)
-IBIAS 1 uA -gt_bias- IB_OTA 1u, IB_BUF 0.5u, IB_SPARE 1u, IB_FS 0.1u -gt_ramp- switch gate FSG
+IBIAS 1 uA -gt_bias- IB_OTA 0.5u, IB_BUF 0.5u, IB_SPARE 0.5u, IB_FS 0.1u -gt_ramp- switch gate FSG
                                                       IB_PR 0.1u -gt_prb- ga = VREF - Vb, gb = OUT - Vb
 CLK32, PD -gt_seq (SystemVerilog)- FS (1 = switches closed), READY          PD: every analog block (1 = off)
 ```
@@ -35,9 +35,9 @@ In band `OUT = VREF + 100 (ELP - ELN)`; Cin : Cf : Cg = 100 : 1 : 1 units of 200
 
 | cell | file | job |
 |---|---|---|
-| gt_ota | design/gt_ota.spice | two-stage OTA: pfet_01v8_lvt pair (4 x 25/1 a side), cascoded NMOS mirror 30/6 with boosted (regulated) cascodes, `cn` brought out for Cc; NMOS common-source second stage with a VDD-referenced cascoded PMOS load |
-| gt_pr | design/gt_pr.spice | pseudo-resistor: four elements of two pfet_01v8 1/20, gates biased from replicas, wells on driven nodes; 1.9 to 3.4 Tohm over the corners |
-| gt_prb | design/gt_prb.spice | gate biases of the pseudo-resistors: replica pfet_01v8 at 10 pA made from IBIAS |
+| gt_ota | design/gt_ota.spice | two-stage OTA: pfet_01v8_lvt pair (4 x 25/2 a side) with cascodes whose gate follows the tail node, lvt NMOS mirror 24/8 with regulated cascodes, `cn` brought out for Cc and `cnb` for its booster; lvt NMOS second stage with a VDD-referenced self-cascode PMOS load. Drawn: `layout/gt_ota.py` |
+| gt_pr | design/gt_pr.spice | pseudo-resistor: four pfet_01v8 1/4, gates biased from replicas, wells on driven nodes; 0.60 to 0.85 Tohm over the corners |
+| gt_prb | design/gt_prb.spice | gate biases of the pseudo-resistors: replica pfet_01v8 300/4 at ~10 pA made from IBIAS, rising with temperature |
 | gt_fs | design/gt_fs.spice | fast-settle T-switch: two pfet_01v8_lvt 6/0.35 in one well on the middle node, NMOS clamp of the middle node while open |
 | gt_ramp | design/gt_ramp.spice | the switches' gate: falls at once when FS rises, rises at ~6.5 mV/us (IBIAS-derived current into 4 pF) when FS falls |
 | gt_div | design/gt_div.spice | res_high_po divider 7:18 with a power-down switch |
@@ -47,71 +47,79 @@ In band `OUT = VREF + 100 (ELP - ELN)`; Cin : Cf : Cg = 100 : 1 : 1 units of 200
 | gulltail | design/gulltail.spice | the macro: gt_bias, gt_prb, gt_ramp, gt_div, MID filter, gt_buf, gt_chan |
 | gt_seq | rtl/gt_seq.sv | FS = 1 while PD and for 16 CLK32 rising edges after PD falls; READY 16 edges later, after the ramp |
 
-### Where the blocks differ from the plan
+### Design choices
 
-The macro's pins are as planned; inside, three things changed, each with its run in
-`doc/failures.md`:
+Each with its run in `doc/failures.md` and the review table `doc/design_review.rst`:
 - **Soft release from IBIAS.** One gate ramp (`gt_ramp`) drives all three switches, charged by a
-  current made from IBIAS (`gt_bias` output IB_FS), ~280 us in all instead of ~20 us, so the noise
-  frozen at release is band-limited; `gt_fs` takes that gate (`g`) in place of an enable, and
-  gt_seq raises READY 16 CLK32 periods after FS, once the ramp has ended.
+  current made from IBIAS (`gt_bias` output IB_FS), ~280 us in all, so the noise frozen at release
+  is band-limited; gt_seq raises READY 16 CLK32 periods after FS, once the ramp has ended.
 - **Pseudo-resistor with a maximum.** `gt_pr` has gate inputs (`ga`, `gb`) and well inputs
-  (`wa`, `wb`, on VREF or OUT) and a `vss` pin for its well diodes; `gt_prb` makes the gate
-  biases from IBIAS (output IB_PR). The zero-bias element of the plan had no maximum resistance
-  (~1e16 Ohm at ss_cold), which left the operating point at ss_cold to femtoampere currents.
-- **T-switch.** Both devices of `gt_fs` sit in one well on the middle node and are 6 um wide, for
-  the settle-mode phase margin.
+  (`wa`, `wb`, on driven nodes); `gt_prb` makes the gate biases from IBIAS (output IB_PR), with a
+  current that rises with temperature so R_PR falls where junctions leak most.
+- **Common-mode rejection at its cause.** The pair's cascodes hold its Vsd under a common-mode
+  input (their gate follows the tail node), and the mirror and second stage are lvt so that both
+  cascode drains sit alike; the OTA brings out its booster's input (`cnb`, joined to `cn` in the
+  channel) for the booster loop's own margin, and its second-stage gate (`o1`) as a probe pin.
+- **T-switch.** Both devices of `gt_fs` sit in one well on the middle node, 6 um wide for the
+  settle-mode phase margin, the gigaohm side on an inner diffusion strip.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/gulltail.toml` (kind models, ngspice 45,
-sky130A models) on 2026-12-25, on the **schematic** (no layout is drawn; the rows that the
-specification judges on the extracted core are met on the schematic only). Corners: tt (27 C,
-1.8 V), ss_cold (ss, 0 C, 1.62 V, res and cap high), ff_hot (ff, 70 C, 1.98 V, res and cap low);
-mismatch samples (fixed seeds) only where a row asks for them. No figure here comes from a model or
-an extracted layout.
+From `signoff run signoff/gulltail.toml` (kind models, ngspice 45, sky130A models) on 2026-12-25,
+with the **OTA core extracted** (C only, Magic) and the other blocks **schematic**. Corners: tt
+(27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res/cap high), ff_hot (ff, 70 C, 1.98 V, res/cap low),
+ff_hot_low (ff, 70 C, 1.62 V, res/cap low). Rows with samples are judged on 10 fixed-seed mismatch
+samples at tt; the ss_cold and ff_hot_low samples come from `make corners-mismatch`, run once
+outside CI. No figure here comes from a model. `doc/datasheet.md` has every figure, the crossings
+(ss at 0 C and 1.98 V, passives against transistors) and the estimates.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| gain_low, least gain 20 Hz to 2 kHz (dB) | >= 39.5 | 39.643 | 39.633 | 39.647 | ac |
-| gain_high, greatest gain 20 Hz to 2 kHz (dB) | <= 40.5 | 39.787 | 39.807 | 39.769 | ac |
-| thd, 5 mVpp 100 Hz (dB) | <= -54 | -60.87 | -60.64 | -59.94 | thd |
-| noise, 1 Hz to 1 kHz input-referred (uVrms) | <= 10 | 8.49 (all three within 8.490 to 8.495) | | | noise |
-| psrr, input-referred at 1 kHz, worse of OUT and OUT - VREF (dB) | >= 60 | 109.8; 10 samples 108.7 to 112.3 | 107.9 | 109.6 | psrr |
-| settle, largest OUT - VREF 1 to 4 ms after enable (mV) | <= 10 | 1.18; 10 samples 0.25 to 3.25 | 1.27 | 1.23 | function |
-| i_active (uA), VDD + IBIAS | <= 20 (tt) | 11.42 | | | supply |
-| i_powerdown (nA), VDD + IBIAS pin, analog blocks only | <= 100 (ff_hot) | | | 6.01 | supply |
-| function_tt / function, gain after wake-up (dB) | 39.5 to 40.5 | 39.791 | 39.785 | 39.789 | function |
-| pm_run (deg) | >= 45 | 91.9 | 91.9 | 91.9 | loop |
-| pm_settle (deg) | >= 45 | 71.2 | 57.9 | 74.3 | loop |
-| pm_ref (deg), unloaded and loaded, the worse | >= 45 | 90.1 | 90.2 | 91.0 | loop |
-| inputs_at_ref, largest input - VREF (mV) | <= 10 | 1.18 | 1.27 | 1.14 | ac |
-| sor_100k (stretch), worse of OUT and OUT - VREF (dB) | >= 35 | 55.2 | 52.5 | 56.3 | psrr |
-| pr_tau (project row), R_PR Cf (s) | <= 1 | 0.38 | 0.46 | 0.68 | prres |
-| frozen_noise (project row), estimate at OUT (mVrms) | <= 2.0 | 2.49 | 2.34 | 2.70 (missed) | noise |
+| row | limit | tt | ss_cold | ff_hot | ff_hot_low | bench |
+|---|---|---|---|---|---|---|
+| gain_low (dB) | >= 39.5 | samples 39.76 to 39.82 | samples 39.70 to 39.79 | 39.80 | samples 39.79 to 39.84 | ac |
+| gain_high (dB) | <= 40.5 | samples 39.96 to 40.05 | samples 39.97 to 40.04 | 39.95 | samples 39.94 to 40.06 | ac |
+| thd (dB) | <= -54 | -65.0 | -65.3 | -62.2 | -62.5 | thd |
+| noise (uVrms) | <= 10 | 4.79 | 4.69 | 4.98 | 4.98 | noise |
+| psrr, worst of VDD and VSS pins on OUT and OUT - VREF (dB) | >= 60 | samples 78.1 to 103.9 | samples 79.4 to 110.1 | 77.0 | samples 75.9 to 103.1 | psrr |
+| settle (mV) | <= 10 | samples 0.04 to 2.33 | samples 0.03 to 2.15 | | samples 0.18 to 3.07 | function |
+| i_active (uA) | <= 20 (tt) | 10.66 | | | | supply |
+| i_powerdown (nA), analog blocks | <= 100 (ff_hot) | | | 5.94 | | supply |
+| function_tt / function (dB) | 39.5 to 40.5 | 39.944 | 39.932 | 39.953 | 39.949 | function |
+| pm_run / pm_settle / pm_ref (deg) | >= 45 | 90.6 / 65.8 / 90.0 | 90.6 / 54.3 / 90.2 | 90.6 / 68.7 / 90.9 | 90.6 / 65.8 / 90.9 | loop |
+| inputs_at_ref (mV) | <= 10 | 0.009 | 0.015 | 0.004 | 0.006 | ac |
+| sor_100k (stretch, dB) | >= 35 | 52.1 | 52.2 | 53.3 | 50.7 | psrr |
+| cmrr_50 (project, dB) | >= 70 | samples 81.4 to 113.6 | samples >= 85.2 | 77.0 | samples >= 75.8 | psrr |
+| out_offset (project, mV) | <= 20 | samples 0.03 to 2.44 | samples 0.03 to 2.45 | | samples 0.10 to 7.67 | ac |
+| pm_boost (project, deg) | >= 45 | 86.5 | 87.2 | 83.3 | 84.9 | loop |
+| pr_tau (project, s) | <= 1 | 0.145 | 0.170 | 0.121 | 0.125 | prres |
+| frozen_noise (project, mVrms, estimate) | <= 2.0 | 2.31 | 2.15 | 2.55 | 2.54 (missed) | noise |
+| a0 of the core alone (dB), signoff/gt_ota.toml | >= 80 | 105.1 | 104.0 | 105.8 | 101.3 | ota_a0 |
 
-Gain margins: no -180 deg crossing of any loop gain below 100 MHz (printed as 99 dB). The frozen
-noise is an estimate from .noise (ngspice has no periodic noise analysis and its devices are silent
-in transient): see `doc/datasheet.md`. Not yet built: the model (model_gain, dynamic_range), the
-logic's bench and flow (seq_*, flow_*), the drawn core, the planted faults; all are in
-`signoff/pending`, which CI prints. The verdict of that run is SIGNOFF OPEN: all that fails is on
-the pending list. The whole run took 53 s on 8 cores (6.2 core-minutes); the function deck takes
-about 7 s a run (review finding R10).
+`signoff run signoff/gt_ota.toml`: SIGNOFF PASS (DRC zero in KLayout and Magic, LVS match, 8909
+um^2, the a0 row, the layout fault caught). `signoff run signoff/gulltail.toml`: SIGNOFF OPEN,
+everything that fails is in `signoff/pending`; both planted faults built so far are caught (Cc in
+the Miller position fails pm_settle: 65.8 to 32.4 deg at tt; a pair unit wired to the other side
+fails LVS). The frozen noise is an estimate from .noise (ngspice has no periodic noise analysis and
+its devices are silent in transient). Not built yet: the model (model_gain, dynamic_range), the
+logic's bench and flow (seq_*, flow_*), the sequencer's gates in the power-down bench, the two
+faults that come with them; all are in `signoff/pending`, which CI prints. CI time: see below.
 
 ![wake-up](doc/function_tt.png)
 
 ## Commands
 
-On a fresh Debian machine with the kit (`$PDK_ROOT/sky130A`), ngspice, Icarus Verilog and the
-`signoff` command installed:
+On a fresh Debian machine with the kit (`$PDK_ROOT/sky130A`), ngspice, Icarus Verilog, Magic,
+Netgen, KLayout and the `signoff` command installed:
 
     .ci/setup && make run     # set-up, then the main job: the whole circuit at tt (wake-up and
                               # amplification), its figures, and build/run/function_tt.png
     .ci/setup && make test    # set-up, then the tests of the measurements (gulltail/ on tests/cases/)
 
-`.ci/setup` installs what the project uses (apt: make, rsync; pip: numpy, pytest, matplotlib).
-`make plots` rewrites the datasheet plots in `doc/`; `make check-seq-cosim` runs gt_seq alone
-through d_cosim. CI (`.ci/run`) runs the set-up, builds everything from source (`make all`), runs
+`.ci/setup` installs what the project uses (apt: make, rsync; pip: numpy, pytest, matplotlib, and
+klayout where the layout's Python lacks it). `make layout` draws the OTA core (build/gds/gt_ota.gds,
+doc/gt_ota_layout.png); `make plots` rewrites the datasheet plots in `doc/`; `make
+check-seq-cosim` runs gt_seq alone through d_cosim. Outside CI: `make wake-long` (three seconds from
+the wake-up at ff_hot, 10 samples) and `make corners-mismatch` (ac, psrr and function with 10
+samples at ss_cold and ff_hot_low); their results are in `doc/datasheet.md`. CI (`.ci/run`) runs the set-up, builds everything from source (`make all`), runs
 `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`.
 
@@ -119,7 +127,9 @@ through d_cosim. CI (`.ci/run`) runs the set-up, builds everything from source (
 
 The project needs the `signoff` command (`signoff help`): it runs the benches in `benches/` at every
 corner and holds each figure to the rows of `signoff/gulltail.limits.toml`, an exact copy of the
-locked rows, which `signoff/gulltail.toml` includes. Only a last line of **SIGNOFF PASS** is signed
+locked rows, which `signoff/gulltail.toml` includes (kind models: the whole macro, the OTA core
+extracted). `signoff/gt_ota.toml` (kind analog) signs off the drawn core alone: DRC, LVS,
+extraction and its open-loop gain. `signoff/long/wake.toml` holds a bench too long for CI. Only a last line of **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its
 reason and best figure. Kind models does not check that the corners are present, that the blocks
 are transistors, or that a post script's figure comes from a simulation: the decks instantiate the
@@ -128,8 +138,9 @@ only what its own deck wrote in that run.
 
 ## Repository
 
-`design/` cells (one subcircuit a file), `rtl/` sequencer and its d_cosim wrapper, `benches/`
-ngspice decks and their post scripts, `gulltail/` measurements (THD, gain from a sine, PSRR,
-settling, loop margins, frozen noise) tested in `tests/` on `tests/cases/`, `signoff/`
-configuration and pending list, `doc/` (datasheet, plots and their generator `doc/plots.py`,
-`failures.md`, `review.md`), `Makefile`, `.ci/`.
+`design/` cells (one subcircuit a file), `layout/` the OTA core's drawing script, `rtl/` sequencer
+and its d_cosim wrapper, `benches/` ngspice decks and their post scripts, `gulltail/` measurements
+(THD, gain from a sine, PSRR, settling, loop margins, frozen noise) tested in `tests/` on
+`tests/cases/`, `tests/faults/` the planted faults' patches, `signoff/` configurations and pending
+list, `doc/` (datasheet, plots and their generator `doc/plots.py`, `failures.md`,
+`design_review.rst`), `Makefile`, `.ci/`.
