@@ -101,7 +101,9 @@ the Miller position fails pm_settle: 65.8 to 32.4 deg at tt; a pair unit wired t
 fails LVS). The frozen noise is an estimate from .noise (ngspice has no periodic noise analysis and
 its devices are silent in transient). Not built yet: the model (model_gain, dynamic_range), the
 logic's bench and flow (seq_*, flow_*), the sequencer's gates in the power-down bench, the two
-faults that come with them; all are in `signoff/pending`, which CI prints. CI time: see below.
+faults that come with them; all are in `signoff/pending`, which CI prints. CI (`.ci/run` in a fresh
+clone, empty HOME) took 2 min 12 s on 8 cores (8.2 core-minutes), both configurations and the
+faults included (review case R10).
 
 ![wake-up](doc/function_tt.png)
 
