@@ -21,10 +21,7 @@ Vfs fss 0 0
 Rfs fss fs 1k
 Xdut vdd 0 elp eln out vref ibias pd fs gulltail
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
-.nodeset v(xdut.xch.inn)={0.389*vdd} v(xdut.xch.inp)={0.389*vdd} v(xdut.mid)={0.389*vdd} v(out)={0.389*vdd} v(vref)={0.389*vdd}
-* OTA nodes near where they settle: the operating point of these high-gain loops converges from there
-.nodeset v(xdut.xch.xota.cs)={0.389*vdd+0.5} v(xdut.xch.xota.x1)={0.389*vdd+0.3} v(xdut.xch.xota.x2)={0.389*vdd+0.3} v(xdut.xch.xota.vc)={0.389*vdd-0.1}
-.nodeset v(xdut.xch.xota.d1)=0.46 v(xdut.xch.o1)=0.46 v(xdut.cn)=0.35 v(xdut.xch.xota.c1)=0.35 v(xdut.xch.xota.g5l)=1.0 v(xdut.xch.xota.g5r)=1.0
+.include $ROOT/benches/opstart.spice
 .control
 set num_threads=1
 set wr_singlescale
