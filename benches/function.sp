@@ -41,7 +41,7 @@ XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref) v(fs) v(pd) v(ep) v(en) v(xdut.xch.inn) v(xdut.xch.inp) v(xdut.fsg) v(ready)
+save v(out) v(vref) v(fs) v(pd) v(ep) v(en) v(xdut.xch.inn) v(xdut.xch.inp) v(xdut.fsg) v(ready) v(clk)
 tran 1u 6.1m 0 5u
 let vout = v(out)
 let vref = v(vref)
@@ -52,6 +52,7 @@ let inn = v(xdut.xch.inn)
 let inp = v(xdut.xch.inp)
 let fsg = v(xdut.fsg)
 let rdy = v(ready)
-wrdata function.dat vout vref fs pd vin inn inp fsg rdy
+let clk32 = v(clk)
+wrdata function.dat vout vref fs pd vin inn inp fsg rdy clk32
 .endc
 .end

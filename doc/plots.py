@@ -4,9 +4,17 @@
     python3 doc/plots.py ac build/.../ac.dat OUT.png               gain against frequency (ac bench)
     python3 doc/plots.py psrr build/.../psrr.dat OUT.png           rejection on both pins (psrr bench)
 
-`make plots` reruns the benches at tt through signoff and rewrites doc/function_tt.png,
-doc/ac_tt.png and doc/psrr_tt.png; each plot's title names the bench, corner and netlists it
-comes from (the OTA core extracted, the other blocks schematic)."""
+    python3 doc/plots.py timing build/.../function.dat OUT.png       PD, CLK32, FS, READY (function bench)
+    python3 doc/plots.py ac_corners OUT.png CORNER=ac.dat ...     gain at each corner (ac bench)
+    python3 doc/plots.py noise OUT.png CORNER=FOLDER ...          input noise density (the model
+                                        bench's .noise on transistors, and the fitted model)
+    python3 doc/plots.py model_thd OUT.png CORNER=thd_amplitude.csv ...   THD against amplitude
+    python3 doc/plots.py wake OUT.png FOLDER                      wake-up with a live input (model)
+
+`make plots` reruns the benches through signoff and rewrites doc/function_tt.png, doc/ac_tt.png,
+doc/psrr_tt.png, doc/timing_tt.png and doc/ac_corners.png; `make model-long` rewrites doc/noise.png,
+doc/model_thd.png and doc/wake_signal.png. Each plot's title names the bench, corner and
+netlists it comes from (the OTA core extracted, the other blocks schematic), or the model."""
 import sys
 from pathlib import Path
 
@@ -77,12 +85,121 @@ def psrr(dat, png):
     fig.savefig(png, dpi=80)
 
 
+def timing(dat, png):
+    d = wavefile.read(dat, columns=["time", "pd", "clk32", "fs", "fsg", "rdy"])
+    t = d["time"] * 1e3
+    keep = t <= 1.3
+    fig, a = plt.subplots(figsize=(7, 2.6))
+    vdd = max(d["pd"].max(), d["clk32"].max())
+    for k, (name, label) in enumerate((("rdy", "READY"), ("fsg", "switch gate"), ("fs", "FS"),
+                                       ("clk32", "CLK32"), ("pd", "PD"))):
+        a.plot(t[keep], 1.4 * k + d[name][keep] / vdd, lw=0.8)
+        a.text(-0.02, 1.4 * k + 0.3, label, ha="right", fontsize=7)
+    a.set_yticks([])
+    a.set_xlim(-0.25, 1.3)
+    a.set_xlabel("time (ms)")
+    a.set_title("Wake-up timing, whole circuit with gt_seq, tt (function bench; doc/plots.py)", fontsize=9)
+    a.grid(alpha=0.3, axis="x")
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
+def _pairs(args):
+    out = []
+    for arg in args:
+        name, sep, path = arg.partition("=")
+        if not sep:
+            sys.exit(f"expected CORNER=PATH, not {arg!r}")
+        out.append((name, Path(path)))
+    return out
+
+
+def ac_corners(png, *args):
+    fig, a = plt.subplots(figsize=(7, 3.5))
+    for corner, dat in _pairs(args):
+        d = wavefile.read(dat, columns=["frequency", "gdb"])
+        a.semilogx(d["frequency"], d["gdb"], lw=1, label=corner)
+    a.axhspan(39.5, 40.5, color="g", alpha=0.1)
+    a.axvline(20, color="k", lw=0.5, ls=":")
+    a.axvline(2e3, color="k", lw=0.5, ls=":")
+    a.set_ylim(20, 45)
+    a.set_xlabel("frequency (Hz)")
+    a.set_ylabel("OUT / (ELP - ELN) (dB)")
+    a.set_title("Differential gain at each corner, 2 pF load, extracted OTA core\n(ac bench; doc/plots.py)", fontsize=9)
+    a.legend(fontsize=7)
+    a.grid(alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
+def noise(png, *args):
+    import json
+    fig, a = plt.subplots(figsize=(7, 3.5))
+    for corner, folder in _pairs(args):
+        d = wavefile.read(folder / "noise.dat", columns=["frequency", "inoise_spectrum"])
+        p = json.loads((folder / "params.json").read_text())["params"]
+        f = d["frequency"]
+        line, = a.loglog(f, 1e9 * d["inoise_spectrum"], lw=1, label=f"{corner}, transistors")
+        a.loglog(f, 1e9 * np.sqrt(p["sw"] + p["kf"] / f), lw=0.8, ls="--", color=line.get_color(),
+                 label=f"{corner}, model")
+    a.set_xlabel("frequency (Hz)")
+    a.set_ylabel("input-referred noise (nV/rtHz)")
+    a.set_title("Input noise density, from ELP, electrodes through 10 kOhm, extracted OTA core\n(model bench's .noise, and the fitted model; doc/plots.py)", fontsize=9)
+    a.legend(fontsize=6, ncol=2)
+    a.grid(alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
+def model_thd(png, *args):
+    fig, a = plt.subplots(figsize=(7, 3.5))
+    for corner, csv in _pairs(args):
+        d = np.loadtxt(csv, delimiter=",", skiprows=1, ndmin=2)
+        if d.shape[0] < 2 or d.shape[1] != 2:
+            sys.exit(f"{csv}: not a table of amplitude and THD")
+        a.semilogx(d[:, 0], d[:, 1], lw=1, label=corner)
+    a.axhline(-40, color="k", lw=0.5, ls=":")
+    a.axvline(5, color="k", lw=0.5, ls=":")
+    a.set_xlabel("differential input (mVpp), 100 Hz")
+    a.set_ylabel("THD (dB)")
+    a.set_title("THD against amplitude, model fitted at each corner (make model-long; doc/plots.py)", fontsize=9)
+    a.legend(fontsize=7)
+    a.grid(alpha=0.3, which="both")
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
+def wake(png, folder):
+    folder = Path(folder)
+    d = np.load(folder / "wake_worst.npz")
+    t, v, t_rel = d["t"], d["v"], float(d["t_rel"])
+    grid = np.arange(0, t[-1], 1e-4)
+    vg = np.interp(grid, t, v)
+    mean = np.convolve(vg, np.ones(100) / 100, mode="valid")       # over one 10 ms period
+    fig, a = plt.subplots(figsize=(7, 3.5))
+    a.plot(t, 1e3 * v, lw=0.3, label="OUT - VREF")
+    a.plot(grid[99:] - 0.005, 1e3 * mean, lw=1.2, color="r", label="its mean over a period (offset)")
+    a.axvline(t_rel, color="k", lw=0.5, ls=":")
+    a.legend(fontsize=7, loc="lower right")
+    a.axhspan(-10, 10, color="g", alpha=0.15)
+    a.set_xlabel("time (s)")
+    a.set_ylabel("OUT - VREF (mV)")
+    a.set_title(f"Wake-up with a 5 mVpp 100 Hz input present, released at its worst phase,\nmodel fitted at {d['corner']} (make model-long; doc/plots.py)", fontsize=9)
+    a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
 def main():
-    kinds = {"function": function, "ac": ac, "psrr": psrr}
-    if len(sys.argv) != 4 or sys.argv[1] not in kinds:
+    kinds = {"function": function, "ac": ac, "psrr": psrr, "timing": timing}
+    multi = {"ac_corners": ac_corners, "noise": noise, "model_thd": model_thd, "wake": wake}
+    if len(sys.argv) == 4 and sys.argv[1] in kinds:
+        kinds[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]))
+    elif len(sys.argv) >= 4 and sys.argv[1] in multi:
+        multi[sys.argv[1]](Path(sys.argv[2]), *sys.argv[3:])
+    else:
         sys.exit(__doc__)
-    kinds[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]))
-    print(f"wrote {sys.argv[3]}")
+    print(f"wrote {sys.argv[2] if sys.argv[1] in multi else sys.argv[3]}")
 
 
 if __name__ == "__main__":
