@@ -57,10 +57,13 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
    * - R6
      - Power-up with PD low leaves gt_seq's flops at random.
      - medium
-     - PD = 1 during the supply ramp is a stated requirement; the logic bench is built with the
-       model and the flow.
-     - seq bench (reset test)
-     - Not built: pending (seq_logic).
+     - PD = 1 during the supply ramp is a stated requirement (datasheet, pins and integration
+       notes); the reset test starts every flop at X and at random values (fixed seed), with
+       CLK32 running and stopped, and asserts PD.
+     - seq bench (benches/seq.sh, rtl/tb_gt_seq_reset.sv), row seq_reset; fault seq_release15
+       for the logic bench
+     - unknown_outputs 0 and failures 0 over 581,083 checks (Icarus, RTL); the release on the
+       15th edge is caught (22,422 failures).
    * - R7
      - Initial conditions that hide failures.
      - high
@@ -106,9 +109,12 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        no maximum.
      - high
      - Biased pseudo-resistor with a replica: R_PR Cf <= 0.17 s (pr_tau).
-     - prres bench
-     - pr_tau 0.12 to 0.17 s (<= 1). The wake-up with the input present waits on the model:
-       pending (wake_signal).
+     - prres bench; ``make model-long`` (the model fitted at each corner, a wake-up with the
+       5 mVpp 100 Hz input present, released at eight phases of it)
+     - pr_tau 0.12 to 0.17 s (<= 1). With the input present, OUT's offset from VREF is within
+       10 mV 0.34 s (ff_hot) to 0.62 s (ss_cold) after the release; OUT - VREF stays within
+       -0.495 to +0.494 V, inside the output's range (-0.63 to +0.91 V at the nearest corner).
+       Model, fitted from the extracted OTA core and schematic blocks.
    * - V1
      - The VSS reading is the common-mode rejection in disguise: 63 dB at tt, 47.6 dB at ff, 70 C,
        1.62 V, set by the OTA's own common-mode conversion.

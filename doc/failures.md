@@ -32,3 +32,7 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 25 | benches | Mismatch samples of the psrr and ac benches on the extracted core (one at tt, two at ss_cold) reached their operating point only by ngspice's transient fallback, or not at all; which sample failed changed with the options tried. | Newton started the OTA's high-gain loops (cascodes, boosters, the bootstrapped cascode gate) far from their solution; the start-up file that signoff gives ngspice (ngbehavior = hsa) changed which samples converged, so runs of the bare deck had hidden it. | Nodesets for the OTA's inner nodes near where they settle, and itl1 = 2000: the four failing samples converge. |
 | 26 | benches | The first long wake-up run read OUT - VREF up to 95 mV at 4 ms (ff_hot samples), where the function bench reads at most 4.4 mV. | A 200 us time step cannot follow the release and its settling; the figure was the step's, not the circuit's. | The long run reports only the end state; the settle window stays with the function bench. |
 | 27 | gt_ota layout | In the C-only extraction (Magic) the two inputs saw different wiring: inn 4.83 fF to vss against inp's 1.68 fF, inp 5.33 fF to x1 against inn's 0.25 fF to x2, 18.8 against 18.1 fF to cs. A common-mode input reaches both inputs through 20 pF, so each femtofarad of difference costs about -80 dB of common-mode and ground rejection. | Both pair rows put their tracks in one order (inn, inp, x1, x2), so inp lay beside x1 in both rows. The inn trunk ran beside the vss trunk, the inp trunk beside cs. The second row's vss, g5l and vc tracks crossed only the left pair trunks, and its cs track only the right ones. | The second pair row takes the first row's track order with the sides swapped, and the pair's tracks sit below the row's other tracks. The inn and inp trunks share one span, and cs has a trunk on each side between the input trunk and the rest. Every inn/inp pair (vss, own x, other x, cs, vc, g5) now agrees within 0.11 fF, and every x1/x2 pair within 0.16 fF; 8909 um^2. |
+| 28 | model | The first fit put the output's knee at 245 mV at ff_hot, and the model's 100 Hz gain 0.47 dB under the transistors' (model_gain missed). | The knee was fitted to a 30 mVpp sine, driven past both limits. Clipped unevenly, the AC-coupled amplifier moved its own DC by 0.1 to 0.3 V, and a wide knee was the closest static fit. | The range comes from the 30 mVpp run's extremes. The knee comes from a run 1.1 times past the nearer limit, with a DC shift fitted alongside, and is held under a tenth of the range. gain_err_db is now 0.003 to 0.013 dB. |
+| 29 | model | At ss_cold the supply-gain fit returned a pole in the right half-plane, so the fit stopped. | The fit was linear in (k0, khf/wp, 1/wp) over 100 Hz to 100 kHz, and the VDD reading has a notch near 300 kHz that one pole cannot follow. | The pole is searched on a log grid and, for each pole, the two gains are fitted by least squares. The model's supply rejection at 1 kHz is within 0.9 dB of the transistors' at every corner. |
+| 30 | model | A step run gave an upper limit of +0.67 V at ff_hot, where a 100 Hz sine reaches +1.1 V undistorted. | With the input stepped for milliseconds, the loop stays open long enough for a junction between OUT and the input side to conduct. A sine at 100 Hz never holds OUT there that long. | The range is taken from the sine runs; the step run was dropped. |
+| 31 | model | The first long noise record read 6.5 uVrms and 2 mV peak-to-peak, where the model's .noise reads 4.6 uVrms. | The noise file's source ended one sample before the transient did. The input then jumped, OUT clipped, and the band filter spread the step over the record. | The transient ends two samples before the file does, and the analysis skips the last 2 s: 4.39 to 4.58 uVrms, within 4% of the .noise figure. |
