@@ -1,11 +1,14 @@
 * supply: supply current of the Gull-Tail macro from a transient (a failed operating point would
-* leave latches and gigaohm nodes anywhere). PD is high from 0 to 300 us (power-down current,
-* averaged over 200 to 300 us), then low; FS is held high until 800 us as the sequencer would, and
-* the active current is averaged over 1.0 to 1.2 ms. Each figure is the VDD pin plus the IBIAS pin.
-* The sequencer's gates are not in this deck yet: i_pd_na counts the analog blocks and the IBIAS pin.
+* leave latches and gigaohm nodes anywhere). PD is high from 0 to 300 us, then low. gt_seq's gates
+* (the flow's final netlist, build/flow/gt_seq_gates.spice from `make flow`) sit on the macro's VDD
+* with CLK32 running throughout, and drive FS: it falls on the 16th CLK32 edge after PD, ~787 us
+* (fs_fall_us; no active figure unless it fell before 1.0 ms). Power-down current is averaged over
+* three whole CLK32 periods from 200 us, the active current over 1.0 to 1.2 ms. Each figure is the
+* VDD pin plus the IBIAS pin: i_pd_na counts the analog blocks, the IBIAS pin and the gates.
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/design/gulltail.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/build/flow/gt_seq_gates.spice
 .option gmin=1e-18
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
@@ -19,21 +22,68 @@ Rn en eln 10k
 * logic with real edges (20 ns) through 1 kOhm
 Vpd pds 0 pulse({vdd} 0 300u 20n 20n 1 2)
 Rpd pds pd 1k
-Vfs fss 0 pulse({vdd} 0 800u 20n 20n 1 2)
-Rfs fss fs 1k
+* CLK32, a rising edge 1 us before PD falls: the latest release. Each 20 ns edge is drawn in
+* 0.25 ns points so that ngspice steps through the gates' switching: with its own step control
+* a flip-flop's loop can settle within one time step and count wrong (the kit's cell netlists
+* carry only the transistors' own charge)
+.param tclk={1/32768}
+Vck ck 0 pwl(
++ 0.00n 0 0.25n 0.0125 0.50n 0.025 0.75n 0.0375 1.00n 0.05 1.25n 0.0625 1.50n 0.075 1.75n 0.0875
++ 2.00n 0.1 2.25n 0.1125 2.50n 0.125 2.75n 0.1375 3.00n 0.15 3.25n 0.1625 3.50n 0.175 3.75n 0.1875
++ 4.00n 0.2 4.25n 0.2125 4.50n 0.225 4.75n 0.2375 5.00n 0.25 5.25n 0.2625 5.50n 0.275 5.75n 0.2875
++ 6.00n 0.3 6.25n 0.3125 6.50n 0.325 6.75n 0.3375 7.00n 0.35 7.25n 0.3625 7.50n 0.375 7.75n 0.3875
++ 8.00n 0.4 8.25n 0.4125 8.50n 0.425 8.75n 0.4375 9.00n 0.45 9.25n 0.4625 9.50n 0.475 9.75n 0.4875
++ 10.00n 0.5 10.25n 0.5125 10.50n 0.525 10.75n 0.5375 11.00n 0.55 11.25n 0.5625 11.50n 0.575 11.75n 0.5875
++ 12.00n 0.6 12.25n 0.6125 12.50n 0.625 12.75n 0.6375 13.00n 0.65 13.25n 0.6625 13.50n 0.675 13.75n 0.6875
++ 14.00n 0.7 14.25n 0.7125 14.50n 0.725 14.75n 0.7375 15.00n 0.75 15.25n 0.7625 15.50n 0.775 15.75n 0.7875
++ 16.00n 0.8 16.25n 0.8125 16.50n 0.825 16.75n 0.8375 17.00n 0.85 17.25n 0.8625 17.50n 0.875 17.75n 0.8875
++ 18.00n 0.9 18.25n 0.9125 18.50n 0.925 18.75n 0.9375 19.00n 0.95 19.25n 0.9625 19.50n 0.975 19.75n 0.9875
++ 20.00n 1 15258.79n 1 15259.04n 0.9875 15259.29n 0.975 15259.54n 0.9625 15259.79n 0.95 15260.04n 0.9375 15260.29n 0.925
++ 15260.54n 0.9125 15260.79n 0.9 15261.04n 0.8875 15261.29n 0.875 15261.54n 0.8625 15261.79n 0.85 15262.04n 0.8375 15262.29n 0.825
++ 15262.54n 0.8125 15262.79n 0.8 15263.04n 0.7875 15263.29n 0.775 15263.54n 0.7625 15263.79n 0.75 15264.04n 0.7375 15264.29n 0.725
++ 15264.54n 0.7125 15264.79n 0.7 15265.04n 0.6875 15265.29n 0.675 15265.54n 0.6625 15265.79n 0.65 15266.04n 0.6375 15266.29n 0.625
++ 15266.54n 0.6125 15266.79n 0.6 15267.04n 0.5875 15267.29n 0.575 15267.54n 0.5625 15267.79n 0.55 15268.04n 0.5375 15268.29n 0.525
++ 15268.54n 0.5125 15268.79n 0.5 15269.04n 0.4875 15269.29n 0.475 15269.54n 0.4625 15269.79n 0.45 15270.04n 0.4375 15270.29n 0.425
++ 15270.54n 0.4125 15270.79n 0.4 15271.04n 0.3875 15271.29n 0.375 15271.54n 0.3625 15271.79n 0.35 15272.04n 0.3375 15272.29n 0.325
++ 15272.54n 0.3125 15272.79n 0.3 15273.04n 0.2875 15273.29n 0.275 15273.54n 0.2625 15273.79n 0.25 15274.04n 0.2375 15274.29n 0.225
++ 15274.54n 0.2125 15274.79n 0.2 15275.04n 0.1875 15275.29n 0.175 15275.54n 0.1625 15275.79n 0.15 15276.04n 0.1375 15276.29n 0.125
++ 15276.54n 0.1125 15276.79n 0.1 15277.04n 0.0875 15277.29n 0.075 15277.54n 0.0625 15277.79n 0.05 15278.04n 0.0375 15278.29n 0.025
++ 15278.54n 0.0125 15278.79n 0 30517.58n 0
++ ) r=0 td={299u-9*tclk}
+Eck clks 0 ck 0 {vdd}
+Rclk clks clk 1k
 Xdut vdd 0 elp eln out vref ibias pd fs gulltail
+* sequencer gates on the macro's VDD; FS from their own output buffer
+Xseq vdd 0 clk pd fs ready gt_seq_gates
+* READY: a short wire to the MCU
+Cready ready 0 10f
+* half supply, for the FS threshold (draws nothing from vdd)
+Ehalf vhalf 0 vdd 0 0.5
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 .control
 set num_threads=1
-save i(vdd) i(vmi) v(out) v(vref)
+save i(vdd) i(vmi) v(out) v(vref) v(fs) v(vhalf)
 tran 1u 1.2m 0 2u
 let itot = -i(vdd) + i(vmi)
-meas tran i_pd avg itot from=200u to=300u
-meas tran i_act avg itot from=1.0m to=1.2m
-meas tran i_ibias_pd avg i(vmi) from=200u to=300u
+* power-down: three whole CLK32 periods, so every clock edge is counted once
+let t_pd_end = 200e-6 + 3/32768
+meas tran i_pd avg itot from=200u to=$&t_pd_end
+meas tran i_ibias_pd avg i(vmi) from=200u to=$&t_pd_end
+meas tran fs_min_pd min v(fs) from=1u to=300u
+meas tran t_fs_fall when v(fs)=v(vhalf) fall=1 td=300u
+meas tran fs_max_act max v(fs) from=1.0m to=1.2m
 let i_pd_na = 1e9*i_pd
-let i_active_ua = 1e6*i_act
 let i_ibias_pd_na = 1e9*i_ibias_pd
-print i_pd_na i_active_ua i_ibias_pd_na
+let fs_fall_us = 1e6*t_fs_fall
+let fs_ok = (fs_fall_us lt 1000) and (fs_min_pd gt 0.9*v(vhalf)[0]*2) and (fs_max_act lt 0.1*v(vhalf)[0]*2)
+print i_pd_na i_ibias_pd_na fs_fall_us
+* the active figure only once the gates have released FS (and held it high in power-down)
+if fs_ok
+  meas tran i_act avg itot from=1.0m to=1.2m
+  let i_active_ua = 1e6*i_act
+  print i_active_ua
+else
+  echo "supply: FS did not fall before 1.0 ms, or was not high in power-down: no active figure"
+end
 .endc
 .end
