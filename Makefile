@@ -100,6 +100,27 @@ clean::
 	rm -rf $(GDS_DIR)
 
 # ---------------------------------------------------------------------------
+# Flow: gt_seq through the kit's stock OpenROAD flow (sky130hd), and its gates
+# as SPICE for the supply bench
+# ---------------------------------------------------------------------------
+#
+#   make flow   build/flow/ (the flow's folders, its sign-off timing) and
+#               build/flow/gt_seq_gates.spice, which benches/supply.sp includes
+#   signoff's bench `flow` runs the same script in its own folder
+FLOW_OUT := build/flow
+FLOW_SRC := rtl/gt_seq.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/sta.tcl flow/gates_spice.py
+
+.PHONY: flow
+all: flow
+flow: $(FLOW_OUT)/gt_seq_gates.spice
+
+$(FLOW_OUT)/gt_seq_gates.spice: $(FLOW_SRC)
+	bash flow/run.sh $(FLOW_OUT)
+
+clean::
+	rm -rf $(FLOW_OUT)
+
+# ---------------------------------------------------------------------------
 # Long runs, outside CI (their results are recorded in doc/datasheet.md)
 # ---------------------------------------------------------------------------
 #
