@@ -17,6 +17,7 @@ all:
 #
 #   make rtl              build/rtl/gt_seq_cosim.vvp
 #   make check-seq-cosim  ngspice bench benches/seq_cosim_check.sp on it
+#   make seq              the logic bench and reset test (benches/seq.sh, signoff's bench seq)
 
 IVERILOG ?= iverilog
 NGSPICE  ?= ngspice
@@ -27,7 +28,7 @@ RTL_SRC  := rtl/gt_seq.sv rtl/gt_seq_cosim.sv
 RTL_TOP  := gt_seq_cosim
 RTL_VVP  := $(RTL_DIR)/$(RTL_TOP).vvp
 
-.PHONY: rtl check-seq-cosim
+.PHONY: rtl check-seq-cosim seq
 all: rtl
 rtl: $(RTL_VVP)
 
@@ -43,6 +44,10 @@ check-seq-cosim: $(RTL_VVP)
 	ROOT='$(ROOT)' $(NGSPICE) -b benches/seq_cosim_check.sp > $(RTL_DIR)/seq_cosim_check.log 2>&1
 	@grep -E '^(fs_fall_us|fs_after_us|ready_after_us|seq_ok) = ' $(RTL_DIR)/seq_cosim_check.log
 	@grep -q '^seq_ok = 1' $(RTL_DIR)/seq_cosim_check.log
+
+seq: | $(RTL_DIR)
+	mkdir -p $(RTL_DIR)/seq
+	SIGNOFF_DIR=$(RTL_DIR)/seq bash benches/seq.sh
 
 .PHONY: clean
 clean::
@@ -72,13 +77,20 @@ run: rtl layout
 clean::
 	rm -rf $(RUN_DIR)
 
-# Datasheet plots (committed in doc/): ac, psrr and function benches at tt, extracted OTA core
+# Datasheet plots (committed in doc/): ac, psrr and function benches at tt and the ac bench at
+# every corner, extracted OTA core
+PLOT_CORNERS := tt ss_cold ff_hot ff_hot_low
 .PHONY: plots
 plots: rtl layout
 	signoff sim signoff/gulltail.toml ac psrr function --corner tt --samples 0 --out $(RUN_DIR)/plots
 	$(PYTHON) doc/plots.py ac $(RUN_DIR)/plots/spec/ac/tt/ac.dat doc/ac_tt.png
 	$(PYTHON) doc/plots.py psrr $(RUN_DIR)/plots/spec/psrr/tt/psrr.dat doc/psrr_tt.png
 	$(PYTHON) doc/plots.py function $(RUN_DIR)/plots/spec/function/tt/function.dat doc/function_tt.png
+	$(PYTHON) doc/plots.py timing $(RUN_DIR)/plots/spec/function/tt/function.dat doc/timing_tt.png
+	for c in $(PLOT_CORNERS); do \
+	  signoff sim signoff/gulltail.toml ac --corner $$c --samples 0 --out $(RUN_DIR)/plots_$$c || exit 1; \
+	done
+	$(PYTHON) doc/plots.py ac_corners doc/ac_corners.png $(foreach c,$(PLOT_CORNERS),$(c)=$(RUN_DIR)/plots_$(c)/spec/ac/$(c)/ac.dat)
 
 # ---------------------------------------------------------------------------
 # Layout: the OTA core drawn by layout/gt_ota.py (klayout.db), and its picture
@@ -127,9 +139,15 @@ clean::
 #   make wake-long   three seconds from the wake-up at ff_hot, 10 mismatch samples: the end
 #                    state of OUT - VREF and MID - RAW against the operating point
 #   make corners-mismatch   ac, psrr and function with 10 samples at ss_cold and ff_hot_low
+#   make model-long  the model fitted afresh at each corner (signoff's bench model), then on
+#                    the model: THD against amplitude, the wake-up with the 5 mVpp 100 Hz input
+#                    present, and a 64 s noise record; figures in build/long/model_*/long/*.txt,
+#                    plots doc/model_thd.png, doc/wake_signal.png (ss_cold, the slowest
+#                    recovery) and doc/noise.png
 LONG_DIR := build/long
+MODEL_CORNERS := tt ss_cold ff_hot ff_hot_low
 
-.PHONY: wake-long corners-mismatch
+.PHONY: wake-long corners-mismatch model-long
 wake-long: rtl layout
 	signoff sim signoff/long/wake.toml wake_long --corner ff_hot --samples 10 --out $(LONG_DIR)/wake
 
@@ -137,6 +155,19 @@ corners-mismatch: rtl layout
 	for c in ss_cold ff_hot_low; do \
 	  signoff sim signoff/gulltail.toml ac psrr function --corner $$c --samples 10 --out $(LONG_DIR)/cxm_$$c || exit 1; \
 	done
+
+model-long: rtl layout
+	for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/gulltail.toml model --corner $$c --samples 0 --out $(LONG_DIR)/model_$$c || exit 1; \
+	  for run in thd wake noise; do \
+	    $(PYTHON) model/long.py $$run $(LONG_DIR)/model_$$c/spec/model/$$c/params.json $(LONG_DIR)/model_$$c/long \
+	      > $(LONG_DIR)/model_$$c/long_$$run.txt || exit 1; \
+	  done; \
+	done
+	cat $(LONG_DIR)/model_*/long_*.txt
+	$(PYTHON) doc/plots.py model_thd doc/model_thd.png $(foreach c,$(MODEL_CORNERS),$(c)=$(LONG_DIR)/model_$(c)/long/thd_amplitude.csv)
+	$(PYTHON) doc/plots.py wake doc/wake_signal.png $(LONG_DIR)/model_ss_cold/long
+	$(PYTHON) doc/plots.py noise doc/noise.png $(foreach c,$(MODEL_CORNERS),$(c)=$(LONG_DIR)/model_$(c)/spec/model/$(c))
 
 clean::
 	rm -rf $(LONG_DIR)

@@ -36,3 +36,4 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 29 | model | At ss_cold the supply-gain fit returned a pole in the right half-plane, so the fit stopped. | The fit was linear in (k0, khf/wp, 1/wp) over 100 Hz to 100 kHz, and the VDD reading has a notch near 300 kHz that one pole cannot follow. | The pole is searched on a log grid and, for each pole, the two gains are fitted by least squares. The model's supply rejection at 1 kHz is within 0.9 dB of the transistors' at every corner. |
 | 30 | model | A step run gave an upper limit of +0.67 V at ff_hot, where a 100 Hz sine reaches +1.1 V undistorted. | With the input stepped for milliseconds, the loop stays open long enough for a junction between OUT and the input side to conduct. A sine at 100 Hz never holds OUT there that long. | The range is taken from the sine runs; the step run was dropped. |
 | 31 | model | The first long noise record read 6.5 uVrms and 2 mV peak-to-peak, where the model's .noise reads 4.6 uVrms. | The noise file's source ended one sample before the transient did. The input then jumped, OUT clipped, and the band filter spread the step over the record. | The transient ends two samples before the file does, and the analysis skips the last 2 s: 4.39 to 4.58 uVrms, within 4% of the .noise figure. |
+| 32 | benches (supply) | With gt_seq's gates from the flow in the supply bench, FS never fell: the gates' counter miscounted at tt and ff_hot. | With ngspice's default step control over 20 ns CLK32 edges, a flip-flop's internal loop settled within one time step, and the flop took the wrong state. Tighter tolerances only moved the error. | CLK32's edges are drawn in 0.25 ns points, which forces small steps at the edges alone. A run of the gates alone follows the reference count through READY at tt and ff_hot; the deck prints fs_fall_us (787 us, the 16th edge) and gives no active figure unless FS fell before 1.0 ms. |
