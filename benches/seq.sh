@@ -27,7 +27,7 @@ figure() {
 # compile and run one top: TOP FILE
 run() {
     local top=$1 src=$2
-    "$IVERILOG" -g2012 -Wall -s "$top" -o "$SIGNOFF_DIR/$top.vvp" "$src" rtl/gt_seq.sv \
+    "$IVERILOG" -g2012 -Wall -I rtl -s "$top" -o "$SIGNOFF_DIR/$top.vvp" "$src" rtl/gt_seq.sv \
         > "$SIGNOFF_DIR/$top.compile.log" 2>&1 || {
         cat "$SIGNOFF_DIR/$top.compile.log" >&2
         echo "seq: $top does not compile" >&2

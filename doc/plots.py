@@ -28,6 +28,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gulltail import wavefile  # noqa: E402
 
 
+def _finish(fig, a, png, xlabel, ylabel, title, legend=7, which="both"):
+    """Labels, title, legend (font size, or None), grid, and the PNG at 80 dpi."""
+    a.set_xlabel(xlabel)
+    a.set_ylabel(ylabel)
+    a.set_title(title, fontsize=9)
+    if legend:
+        a.legend(fontsize=legend)
+    a.grid(alpha=0.3, which=which)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+
+
 def function(dat, png):
     d = wavefile.read(dat, columns=["time", "vout", "vref", "fs", "pd", "fsg", "rdy"])
     t = d["time"] * 1e3
@@ -58,12 +70,8 @@ def ac(dat, png):
     a.axvline(20, color="k", lw=0.5, ls=":")
     a.axvline(2e3, color="k", lw=0.5, ls=":")
     a.set_ylim(20, 45)
-    a.set_xlabel("frequency (Hz)")
-    a.set_ylabel("OUT / (ELP - ELN) (dB)")
-    a.set_title("Differential gain, 2 pF load, electrodes through 10 kOhm, extracted OTA core, tt\n(ac bench; doc/plots.py)", fontsize=9)
-    a.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    _finish(fig, a, png, "frequency (Hz)", "OUT / (ELP - ELN) (dB)",
+            "Differential gain, 2 pF load, electrodes through 10 kOhm, extracted OTA core, tt\n(ac bench; doc/plots.py)", legend=None)
 
 
 def psrr(dat, png):
@@ -76,13 +84,8 @@ def psrr(dat, png):
                         ("a_cm_out", "common mode, OUT")):
         a.semilogx(f, 20 * np.log10(d["a_diff"] / d[name]), lw=1, label=label)
     a.axhline(60, color="k", lw=0.5, ls=":")
-    a.set_xlabel("frequency (Hz)")
-    a.set_ylabel("input-referred rejection (dB)")
-    a.set_title("Rejection of each pin and of common mode, against the macro's VSS, extracted OTA core, tt\n(psrr bench; doc/plots.py)", fontsize=9)
-    a.legend(fontsize=7)
-    a.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    _finish(fig, a, png, "frequency (Hz)", "input-referred rejection (dB)",
+            "Rejection of each pin and of common mode, against the macro's VSS, extracted OTA core, tt\n(psrr bench; doc/plots.py)")
 
 
 def timing(dat, png):
@@ -123,13 +126,8 @@ def ac_corners(png, *args):
     a.axvline(20, color="k", lw=0.5, ls=":")
     a.axvline(2e3, color="k", lw=0.5, ls=":")
     a.set_ylim(20, 45)
-    a.set_xlabel("frequency (Hz)")
-    a.set_ylabel("OUT / (ELP - ELN) (dB)")
-    a.set_title("Differential gain at each corner, 2 pF load, extracted OTA core\n(ac bench; doc/plots.py)", fontsize=9)
-    a.legend(fontsize=7)
-    a.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    _finish(fig, a, png, "frequency (Hz)", "OUT / (ELP - ELN) (dB)",
+            "Differential gain at each corner, 2 pF load, extracted OTA core\n(ac bench; doc/plots.py)")
 
 
 def noise(png, *args):
@@ -142,13 +140,9 @@ def noise(png, *args):
         line, = a.loglog(f, 1e9 * d["inoise_spectrum"], lw=1, label=f"{corner}, transistors")
         a.loglog(f, 1e9 * np.sqrt(p["sw"] + p["kf"] / f), lw=0.8, ls="--", color=line.get_color(),
                  label=f"{corner}, model")
-    a.set_xlabel("frequency (Hz)")
-    a.set_ylabel("input-referred noise (nV/rtHz)")
-    a.set_title("Input noise density, from ELP, electrodes through 10 kOhm, extracted OTA core\n(model bench's .noise, and the fitted model; doc/plots.py)", fontsize=9)
     a.legend(fontsize=6, ncol=2)
-    a.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    _finish(fig, a, png, "frequency (Hz)", "input-referred noise (nV/rtHz)",
+            "Input noise density, from ELP, electrodes through 10 kOhm, extracted OTA core\n(model bench's .noise, and the fitted model; doc/plots.py)", legend=None)
 
 
 def model_thd(png, *args):
@@ -160,13 +154,8 @@ def model_thd(png, *args):
         a.semilogx(d[:, 0], d[:, 1], lw=1, label=corner)
     a.axhline(-40, color="k", lw=0.5, ls=":")
     a.axvline(5, color="k", lw=0.5, ls=":")
-    a.set_xlabel("differential input (mVpp), 100 Hz")
-    a.set_ylabel("THD (dB)")
-    a.set_title("THD against amplitude, model fitted at each corner (make model-long; doc/plots.py)", fontsize=9)
-    a.legend(fontsize=7)
-    a.grid(alpha=0.3, which="both")
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    _finish(fig, a, png, "differential input (mVpp), 100 Hz", "THD (dB)",
+            "THD against amplitude, model fitted at each corner (make model-long; doc/plots.py)")
 
 
 def wake(png, folder):
@@ -180,14 +169,11 @@ def wake(png, folder):
     a.plot(t, 1e3 * v, lw=0.3, label="OUT - VREF")
     a.plot(grid[99:] - 0.005, 1e3 * mean, lw=1.2, color="r", label="its mean over a period (offset)")
     a.axvline(t_rel, color="k", lw=0.5, ls=":")
-    a.legend(fontsize=7, loc="lower right")
     a.axhspan(-10, 10, color="g", alpha=0.15)
-    a.set_xlabel("time (s)")
-    a.set_ylabel("OUT - VREF (mV)")
-    a.set_title(f"Wake-up with a 5 mVpp 100 Hz input present, released at its worst phase,\nmodel fitted at {d['corner']} (make model-long; doc/plots.py)", fontsize=9)
-    a.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    a.legend(fontsize=7, loc="lower right")
+    _finish(fig, a, png, "time (s)", "OUT - VREF (mV)",
+            f"Wake-up with a 5 mVpp 100 Hz input present, released at its worst phase,\nmodel fitted at {d['corner']} (make model-long; doc/plots.py)",
+            legend=None, which="major")
 
 
 def main():

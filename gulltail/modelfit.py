@@ -152,14 +152,20 @@ def polynomial(runs):
     return {"a2": float(np.dot(u2, r2) / np.dot(u2, u2)), "a3": a3}
 
 
-def crossing(x, y, level):
-    """The x where y first rises through level, interpolated in log x (x increasing, > 0)."""
+def _curve(name, x, y, least):
+    """x and y as float arrays of one shape with at least `least` finite points."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.size < 2:
-        raise ValueError("crossing: need two or more points of equal shape")
+    if x.shape != y.shape or x.size < least:
+        raise ValueError(f"{name}: need {least} or more points of equal shape")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("crossing: a point is not finite")
+        raise ValueError(f"{name}: a point is not finite")
+    return x, y
+
+
+def crossing(x, y, level):
+    """The x where y first rises through level, interpolated in log x (x increasing, > 0)."""
+    x, y = _curve("crossing", x, y, 2)
     if np.any(x <= 0) or np.any(np.diff(x) <= 0):
         raise ValueError("crossing: x must be positive and increasing")
     if y[0] >= level:
@@ -177,12 +183,7 @@ def settled_after(t, e, limit):
 
     Fails if the record ends outside the limit. Returns t[0] if e never leaves it.
     """
-    t = np.asarray(t, dtype=float)
-    e = np.asarray(e, dtype=float)
-    if t.shape != e.shape or t.size < 2:
-        raise ValueError("settled_after: need two or more points of equal shape")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
-        raise ValueError("settled_after: a point is not finite")
+    t, e = _curve("settled_after", t, e, 2)
     out = np.flatnonzero(np.abs(e) > limit)
     if out.size == 0:
         return float(t[0])
@@ -212,12 +213,7 @@ def knee(y, out, vl, vh):
     of 10 mV over +-0.5 V, then of 0.2 mV about the best): an AC-coupled amplifier that clips
     unevenly moves its own DC. Returns (knee, shift) in volts.
     """
-    y = np.asarray(y, dtype=float)
-    out = np.asarray(out, dtype=float)
-    if y.shape != out.shape or y.size < 10:
-        raise ValueError("knee: need ten or more points of equal shape")
-    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(out))):
-        raise ValueError("knee: a point is not finite")
+    y, out = _curve("knee", y, out, 10)
     if not vl < 0 < vh:
         raise ValueError(f"knee: the range {vl:g} to {vh:g} V does not hold 0")
     knees = np.geomspace(1e-4, min(-vl, vh) / 10, 60)

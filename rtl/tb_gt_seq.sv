@@ -91,13 +91,6 @@ module tb_gt_seq;
         end
     endtask
 
-    // 1 ps after every input change
-    int nchg = 0, chg_d = 0;
-    always @(pd or clk) begin
-        nchg++;
-        chg_d <= #0.001 nchg;
-    end
-    always @(chg_d) check();
 
     always @(negedge fs)   if (on) fs_falls++;
     always @(posedge ready) if (on) ready_rises++;
@@ -105,34 +98,10 @@ module tb_gt_seq;
     // ---- stimulus: the clock from this thread, PD by delayed assignments ----
     int seed = 32'h5E9_1A7;
 
-    function automatic real grid(input real x);   // nearest even picosecond, x >= 0
-        return 0.002 * $rtoi(x / 0.002 + 0.5);
-    endfunction
-
-    function automatic int urand(input int lo, input int hi);
-        return lo + int'($unsigned($random(seed)) % (hi - lo + 1));
-    endfunction
-
-    function automatic real frand(input real lo, input real hi);
-        return lo + (hi - lo) * ($unsigned($random(seed)) % 1000001) / 1.0e6;
-    endfunction
-
-    // one half period, checked 1 ps before the edge
-    task automatic half();
-        #(HALF - 0.001) check();
-        #0.001 clk = ~clk;
-    endtask
+    `include "tb_gt_seq_util.svh"
 
     task automatic periods(input int k);
         repeat (2 * k) half();
-    endtask
-
-    // clock stopped where it is for m steps of T/8
-    task automatic stop(input int m);
-        repeat (m) begin
-            #(STEP - 0.001) check();
-            #0.001;
-        end
     endtask
 
     // PD high from now + at for w (both on the grid)
@@ -261,9 +230,7 @@ module tb_gt_seq;
         $display("near_edge_releases = %0d", near);
         $display("fs_falls = %0d", fs_falls);
         $display("ready_rises = %0d", ready_rises);
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
-        $finish;
+        report();
     end
 
 endmodule

@@ -40,7 +40,7 @@ module tb_gt_seq_reset;
     always @(negedge pd) n = 0;
     always @(posedge clk) if (pd === 1'b0) n++;
 
-    task automatic sample();
+    task automatic check();
         logic efs, erdy;
         bit   xfs, xrdy;
         if (!watch) return;
@@ -62,39 +62,10 @@ module tb_gt_seq_reset;
         end
     endtask
 
-    // 1 ps after every input change
-    int nchg = 0, chg_d = 0;
-    always @(pd or clk) begin
-        nchg++;
-        chg_d <= #0.001 nchg;
-    end
-    always @(chg_d) sample();
 
     int seed = 32'h0B5_E77;
 
-    function automatic real grid(input real x);   // nearest even picosecond, x >= 0
-        return 0.002 * $rtoi(x / 0.002 + 0.5);
-    endfunction
-
-    function automatic int urand(input int lo, input int hi);
-        return lo + int'($unsigned($random(seed)) % (hi - lo + 1));
-    endfunction
-
-    function automatic real frand(input real lo, input real hi);
-        return lo + (hi - lo) * ($unsigned($random(seed)) % 1000001) / 1.0e6;
-    endfunction
-
-    task automatic half();
-        #(HALF - 0.001) sample();
-        #0.001 clk = ~clk;
-    endtask
-
-    task automatic stop(input int m);
-        repeat (m) begin
-            #(STEP - 0.001) sample();
-            #0.001;
-        end
-    endtask
+    `include "tb_gt_seq_util.svh"
 
     initial begin
         #(LIMIT);
@@ -146,9 +117,7 @@ module tb_gt_seq_reset;
             end
         watch = 1'b0;
         $display("unknown_outputs = %0d", unknown);
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
-        $finish;
+        report();
     end
 
 endmodule
