@@ -72,8 +72,9 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - op_fallbacks in every op bench; function bench input errors before release
      - op_fallbacks = 0 in every op bench; input errors < 1e-6 mV. The OTA's zero-current state
        was found by the function bench (doc/failures.md, 20). The function bench's own start in
-       power-down at ss_cold (every block off) is found by ngspice's transient op; signoff
-       notes it.
+       power-down (every block off) is found by ngspice's transient op at ss_cold and in two tt
+       samples; signoff notes it, and the bench holds PD for 100 us before the wake-up it
+       measures.
    * - R8
      - THD where the pseudo-resistor is lowest.
      - medium

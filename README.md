@@ -3,11 +3,13 @@
 Gull-Tail is a power-gated ECG/EMG amplifier macro for a SKY130 wearable microcontroller: two
 electrodes in (each through 10 kOhm), 40 dB of AC-coupled differential gain from 20 Hz to 2 kHz into
 the 2 pF sampling capacitor of the MCU's ADC, around a buffered 0.7 V reference, from 1.62 to 1.98 V
-and 0 to 70 C, at 10.7 uA active and 6 nA in power-down. Its OTA uses indirect compensation: the
+and 0 to 70 C, at 10.7 uA active and 25 nA in power-down (sequencer gates included). Its OTA uses indirect compensation: the
 compensation capacitor returns from the output to the low-impedance cascode source node (`cn`) of the
 first stage's NMOS load, not to the second-stage gate, so supply ripple is not coupled onto the
 output the way a Miller capacitor couples it. A wake-up sequencer (SystemVerilog) holds fast-settle
-switches across the gigaohm bias elements while the circuit wakes, then lets them go slowly.
+switches across the gigaohm bias elements while the circuit wakes, then lets them go slowly. A
+Verilog-A model (`model/gt_amp.va`), fitted afresh at each corner from runs of the transistor
+circuit, stands in for the macro in system simulations.
 
 Every block is hand-written SPICE on the kit's 1.8 V devices, cap_mim_m3_1 and res_high_po
 (`design/`); nothing ideal stands in or between the blocks. The OTA core is drawn
@@ -65,45 +67,62 @@ Each with its run in `doc/failures.md` and the review table `doc/design_review.r
 
 ## Results
 
-From `signoff run signoff/gulltail.toml` (kind models, ngspice 45, sky130A models) on 2026-12-25,
-with the **OTA core extracted** (C only, Magic) and the other blocks **schematic**. Corners: tt
-(27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res/cap high), ff_hot (ff, 70 C, 1.98 V, res/cap low),
-ff_hot_low (ff, 70 C, 1.62 V, res/cap low). Rows with samples are judged on 10 fixed-seed mismatch
-samples at tt; the ss_cold and ff_hot_low samples come from `make corners-mismatch`, run once
-outside CI. No figure here comes from a model. `doc/datasheet.md` has every figure, the crossings
-(ss at 0 C and 1.98 V, passives against transistors) and the estimates.
+From `signoff run signoff/gulltail.toml` (kind models, ngspice 45, sky130A models) in CI on
+2026-12-25, with the **OTA core extracted** (C only, Magic) and the other blocks **schematic**.
+Corners: tt (27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, res/cap high), ff_hot (ff, 70 C, 1.98 V,
+res/cap low), ff_hot_low (ff, 70 C, 1.62 V, res/cap low). Rows with samples are judged on 10
+fixed-seed mismatch samples at tt. The source column says where a figure comes from: the
+extracted core, the **model** (fitted in the same run at the same corner), the **RTL** or the
+sequencer's **gate netlist**. `doc/datasheet.md` has every figure with its least and greatest over
+corners and samples (ss_cold and ff_hot_low samples too, from `make corners-mismatch`), the
+crossings, the model's parameters and the estimates.
 
-| row | limit | tt | ss_cold | ff_hot | ff_hot_low | bench |
-|---|---|---|---|---|---|---|
-| gain_low (dB) | >= 39.5 | samples 39.76 to 39.82 | samples 39.70 to 39.79 | 39.80 | samples 39.79 to 39.84 | ac |
-| gain_high (dB) | <= 40.5 | samples 39.96 to 40.05 | samples 39.97 to 40.04 | 39.95 | samples 39.94 to 40.06 | ac |
-| thd (dB) | <= -54 | -65.0 | -65.3 | -62.2 | -62.5 | thd |
-| noise (uVrms) | <= 10 | 4.79 | 4.69 | 4.98 | 4.98 | noise |
-| psrr, worst of VDD and VSS pins on OUT and OUT - VREF (dB) | >= 60 | samples 78.1 to 103.9 | samples 79.4 to 110.1 | 77.0 | samples 75.9 to 103.1 | psrr |
-| settle (mV) | <= 10 | samples 0.04 to 2.33 | samples 0.03 to 2.15 | | samples 0.18 to 3.07 | function |
-| i_active (uA) | <= 20 (tt) | 10.66 | | | | supply |
-| i_powerdown (nA), analog blocks | <= 100 (ff_hot) | | | 5.94 | | supply |
-| function_tt / function (dB) | 39.5 to 40.5 | 39.944 | 39.932 | 39.953 | 39.949 | function |
-| pm_run / pm_settle / pm_ref (deg) | >= 45 | 90.6 / 65.8 / 90.0 | 90.6 / 54.3 / 90.2 | 90.6 / 68.7 / 90.9 | 90.6 / 65.8 / 90.9 | loop |
-| inputs_at_ref (mV) | <= 10 | 0.009 | 0.015 | 0.004 | 0.006 | ac |
-| sor_100k (stretch, dB) | >= 35 | 52.1 | 52.2 | 53.3 | 50.7 | psrr |
-| cmrr_50 (project, dB) | >= 70 | samples 81.4 to 113.6 | samples >= 85.2 | 77.0 | samples >= 75.8 | psrr |
-| out_offset (project, mV) | <= 20 | samples 0.03 to 2.44 | samples 0.03 to 2.45 | | samples 0.10 to 7.67 | ac |
-| pm_boost (project, deg) | >= 45 | 86.5 | 87.2 | 83.3 | 84.9 | loop |
-| pr_tau (project, s) | <= 1 | 0.145 | 0.170 | 0.121 | 0.125 | prres |
-| frozen_noise (project, mVrms, estimate) | <= 2.0 | 2.31 | 2.15 | 2.55 | 2.54 (missed) | noise |
-| a0 of the core alone (dB), signoff/gt_ota.toml | >= 80 | 105.1 | 104.0 | 105.8 | 101.3 | ota_a0 |
+| row | limit | least | greatest | source, bench |
+|---|---|---|---|---|
+| gain_low (dB) | >= 39.5 | 39.76 (tt sample) | 39.82 (tt sample) | extracted, ac |
+| gain_high (dB) | <= 40.5 | 39.96 (tt sample) | 40.05 (tt sample) | extracted, ac |
+| thd (dB) | <= -54 | -65.3 (ss_cold) | -62.2 (ff_hot) | extracted, thd |
+| noise (uVrms) | <= 10 | 4.69 (ss_cold) | 4.98 (ff_hot_low) | extracted, noise |
+| psrr, worst of VDD and VSS pins on OUT and OUT - VREF (dB) | >= 60 | 78.1 (tt sample) | 103.9 (tt sample) | extracted, psrr |
+| settle (mV) | <= 10 | 0.04 (tt sample) | 2.33 (tt sample) | extracted, function |
+| i_active (uA), tt, with gt_seq's gates | <= 20 | 10.67 | | extracted core and gates, supply |
+| i_powerdown (nA), ff_hot, every block and gt_seq's gates, CLK32 running | <= 100 | | 25.4 | extracted core and gates, supply |
+| function_tt / function (dB) | 39.5 to 40.5 | 39.93 (ss_cold) | 39.95 (ff_hot) | extracted, function |
+| pm_run / pm_settle / pm_ref (deg) | >= 45 | 90.6 / 54.3 (ss_cold) / 90.0 | 90.6 / 68.7 / 90.9 | extracted, loop |
+| inputs_at_ref (mV) | <= 10 | 0.004 (ff_hot) | 0.015 (ss_cold) | extracted, ac |
+| model_gain (dB) | <= 0.2 | 0.003 (ff_hot_low) | 0.013 (tt) | model against extracted, model |
+| seq_bench, seq_reset | 0 | 0, 0 | | RTL, seq (581,083 checks) |
+| flow_drc | 0 | 0 | | gate netlist, flow |
+| flow_setup / hold, slow (ns) | >= 0 | 15256.7 / 0.837 | | gate netlist and SPEF, flow |
+| flow_setup / hold, fast (ns) | >= 0 | 15258.0 / 0.188 | | gate netlist and SPEF, flow |
+| sor_100k (stretch, dB) | >= 35 | 50.7 (ff_hot_low) | 53.3 (ff_hot) | extracted, psrr |
+| dynamic_range (stretch, dB) | >= 55 | 59.5 (ff_hot_low) | 61.3 (ff_hot) | model, model |
+| cmrr_50 (project, dB) | >= 70 | 81.4 (tt sample) | 113.6 (tt sample) | extracted, psrr |
+| out_offset (project, mV) | <= 20 | 0.03 (tt sample) | 2.44 (tt sample) | extracted, ac |
+| pm_boost (project, deg) | >= 45 | 83.3 (ff_hot) | 87.2 (ss_cold) | extracted, loop |
+| pr_tau (project, s) | <= 1 | 0.121 (ff_hot) | 0.170 (ss_cold) | schematic, prres |
+| model_a0 (project, dB) | 39.5 to 40.5 | 39.95 (ff_hot_low) | 40.03 (tt) | model, model |
+| frozen_noise (project, mVrms, estimate) | <= 2.0 | 2.15 (ss_cold) | 2.55 (ff_hot): **missed** | extracted, noise |
+| a0 of the core alone (dB), signoff/gt_ota.toml | >= 80 | 101.3 (ff_hot_low) | 105.8 (ff_hot) | extracted, ota_a0 |
 
 `signoff run signoff/gt_ota.toml`: SIGNOFF PASS (DRC zero in KLayout and Magic, LVS match, 8909
-um^2, the a0 row, the layout fault caught). `signoff run signoff/gulltail.toml`: SIGNOFF OPEN,
-everything that fails is in `signoff/pending`; both planted faults built so far are caught (Cc in
-the Miller position fails pm_settle: 65.8 to 32.4 deg at tt; a pair unit wired to the other side
-fails LVS). The frozen noise is an estimate from .noise (ngspice has no periodic noise analysis and
-its devices are silent in transient). Not built yet: the model (model_gain, dynamic_range), the
-logic's bench and flow (seq_*, flow_*), the sequencer's gates in the power-down bench, the two
-faults that come with them; all are in `signoff/pending`, which CI prints. CI (`.ci/run` in a fresh
-clone, empty HOME) took 2 min 12 s on 8 cores (8.2 core-minutes), both configurations and the
-faults included (review case R10).
+um^2, the a0 row, the layout fault caught). `signoff run signoff/gulltail.toml`: SIGNOFF OPEN. The
+one row that fails, frozen_noise, is in `signoff/pending` with its analysis and three releases
+tried. It is an estimate from .noise (ngspice has no periodic noise analysis and its devices are
+silent in transient). Its limit lies under the kT/C floor of the two 20 pF inputs. The other
+pending item, gj_rpr (the offset gain at 70 C), is a project row with four recorded attempts.
+The four planted faults are caught:
+
+- Cc in the Miller position fails pm_settle: 29.8 to 32.4 deg.
+- Cf drawn 10% small moves the model's a0 to 40.87 to 40.94 dB and fails model_a0.
+- A pair unit wired to the other side of the layout fails LVS.
+- gt_seq releasing FS on the 15th edge gives 22,422 failures in the seq bench.
+
+@CITIME@
+
+Outside CI, `make model-long` runs the model at each corner: THD against amplitude, the wake-up
+with a 5 mVpp input present, and a 64 s noise record. With the input present, OUT's offset is
+within 10 mV of VREF 0.34 to 0.62 s after the release. The results are in the datasheet.
 
 ![wake-up](doc/function_tt.png)
 
@@ -117,11 +136,22 @@ Netgen, KLayout and the `signoff` command installed:
     .ci/setup && make test    # set-up, then the tests of the measurements (gulltail/ on tests/cases/)
 
 `.ci/setup` installs what the project uses (apt: make, rsync; pip: numpy, pytest, matplotlib, and
-klayout where the layout's Python lacks it). `make layout` draws the OTA core (build/gds/gt_ota.gds,
-doc/gt_ota_layout.png); `make plots` rewrites the datasheet plots in `doc/`; `make
-check-seq-cosim` runs gt_seq alone through d_cosim. Outside CI: `make wake-long` (three seconds from
-the wake-up at ff_hot, 10 samples) and `make corners-mismatch` (ac, psrr and function with 10
-samples at ss_cold and ff_hot_low); their results are in `doc/datasheet.md`. CI (`.ci/run`) runs the set-up, builds everything from source (`make all`), runs
+klayout where the layout's Python lacks it) and checks the tools that come with the machine
+(OpenVAF, OpenROAD, Yosys, OpenSTA and the stock flow in `$FLOW_HOME` among them). The other make
+targets:
+
+- `make layout` draws the OTA core (build/gds/gt_ota.gds, doc/gt_ota_layout.png).
+- `make flow` takes gt_seq through the kit's stock OpenROAD flow and writes its gates as SPICE
+  for the supply bench.
+- `make seq` runs the logic bench and the reset test.
+- `make check-seq-cosim` runs gt_seq alone through d_cosim.
+- `make plots` rewrites the bench plots in `doc/`.
+
+Outside CI, with results in `doc/datasheet.md`:
+
+- `make model-long`: the model at each corner, with its plots.
+- `make wake-long`: three seconds from the wake-up at ff_hot, 10 samples.
+- `make corners-mismatch`: ac, psrr and function with 10 samples at ss_cold and ff_hot_low. CI (`.ci/run`) runs the set-up, builds everything from source (`make all`), runs
 `make test`, runs `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`.
 
@@ -136,13 +166,23 @@ off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 reason and best figure. Kind models does not check that the corners are present, that the blocks
 are transistors, or that a post script's figure comes from a simulation: the decks instantiate the
 transistor cells of `design/` and run at each corner that signoff sets, and each post script reads
-only what its own deck wrote in that run.
+only what its own deck wrote in that run. Three benches are the project's own commands, whose
+figures signoff takes as printed:
+
+- `model` (`model/fit.py`) simulates the cells through the header and netlist that signoff gives
+  at each corner, fits the model, and runs it through OpenVAF's OSDI.
+- `seq` (`benches/seq.sh`) runs the Icarus bench and the reset test.
+- `flow` (`flow/run.sh`) runs the stock OpenROAD flow and OpenSTA.
+
+Each works only in its own run folder and keeps nothing between runs.
 
 ## Repository
 
-`design/` cells (one subcircuit a file), `layout/` the OTA core's drawing script, `rtl/` sequencer
-and its d_cosim wrapper, `benches/` ngspice decks and their post scripts, `gulltail/` measurements
-(THD, gain from a sine, PSRR, settling, loop margins, frozen noise) tested in `tests/` on
+`design/` cells (one subcircuit a file), `layout/` the OTA core's drawing script, `rtl/` sequencer,
+its d_cosim wrapper, logic bench and reset test, `model/` the Verilog-A model, its fit (the command
+bench `model`) and its long runs, `flow/` the stock OpenROAD flow's script, constraints and gate
+netlist converter, `benches/` ngspice decks, their post scripts and the seq command, `gulltail/` measurements
+(THD, gain from a sine, PSRR, settling, loop margins, frozen noise, model fits) tested in `tests/` on
 `tests/cases/`, `tests/faults/` the planted faults' patches, `signoff/` configurations and pending
 list, `doc/` (datasheet, plots and their generator `doc/plots.py`, `failures.md`,
 `design_review.rst`), `Makefile`, `.ci/`.
