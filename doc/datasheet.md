@@ -182,7 +182,10 @@ past the nearer limit of the output. From these runs it fits:
 - a2 and a3 from the harmonics at 5 and 10 mVpp;
 - the range from the 30 mVpp run, and the knee from the last run.
 
-It then compiles the model and runs it in ngspice. Nothing is kept between runs.
+It then compiles the model and runs it in ngspice. Nothing is kept between runs. Three
+parameters are set, not fitted: the FS threshold vfs (0.9 V) and its width sfs (50 mV), which only
+place the release within the gate ramp, and the output resistance rout (10 Ohm), which keeps OUT
+a stiff source as the OTA's closed loop is.
 
 **Parameters by corner** (*model-long*; CI fits the same at each run):
 
