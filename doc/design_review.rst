@@ -90,9 +90,12 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
    * - R10
      - CI time.
      - low
-     - Short decks; faults aimed at short benches.
-     - CI's sign-off time (README)
-     - See README (CI time).
+     - Short decks; faults aimed at short benches (the logic fault at the seq bench, the model
+       fault at the model bench); long records (model THD sweep, wake-up with a live input,
+       noise record, long wake-up, corners with mismatch) are make targets outside CI.
+     - ``.ci/run`` in a fresh clone, empty HOME
+     - 7 min 52 s on 8 cores, the stock flow and the four corners of the model included (aim:
+       30 minutes).
    * - R11
      - Noise frozen at release.
      - medium
