@@ -10,15 +10,20 @@ import math
 import numpy as np
 
 
-def _points(f, h, least, name):
-    f = np.asarray(f, dtype=float)
-    h = np.asarray(h)
-    if f.shape != h.shape or f.ndim != 1:
-        raise ValueError(f"{name}: frequency and data differ in shape")
-    if f.size < least:
-        raise ValueError(f"{name}: {f.size} point(s); need at least {least}")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
+def _curve(name, x, y, least, dtype=float):
+    """x (float) and y (of dtype) as arrays of one shape with at least `least` finite points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=dtype)
+    if x.shape != y.shape or x.ndim != 1 or x.size < least:
+        raise ValueError(f"{name}: need {least} or more points of equal shape")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise ValueError(f"{name}: a point is not finite")
+    return x, y
+
+
+def _points(f, h, least, name):
+    """A frequency response: _curve() with h real or complex, every frequency positive."""
+    f, h = _curve(name, f, h, least, dtype=complex if np.iscomplexobj(h) else float)
     if np.any(f <= 0):
         raise ValueError(f"{name}: a frequency is not positive")
     return f, h
@@ -150,17 +155,6 @@ def polynomial(runs):
         u2, r2, u3, r3 = map(np.array, (u2, r2, u3, r3))
         a3 = float(np.dot(u3, r3) / np.dot(u3, u3))
     return {"a2": float(np.dot(u2, r2) / np.dot(u2, u2)), "a3": a3}
-
-
-def _curve(name, x, y, least):
-    """x and y as float arrays of one shape with at least `least` finite points."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.size < least:
-        raise ValueError(f"{name}: need {least} or more points of equal shape")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError(f"{name}: a point is not finite")
-    return x, y
 
 
 def crossing(x, y, level):

@@ -78,6 +78,14 @@ def complex_table(path, until):
     return data["frequency"], data["hr"] + 1j * data["hi"]
 
 
+def point(f, h, f0, what):
+    """h at the frequency f0, which the run must hold as one of its points."""
+    i = int(np.argmin(abs(f - f0)))
+    if abs(f[i] - f0) > 1e-6 * f0:
+        raise FitError(f"{what}: no point at {f0:g} Hz")
+    return h[i]
+
+
 def window(f, h, lo, hi):
     keep = (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
     return f[keep], h[keep]
@@ -102,7 +110,7 @@ def transistors(work, header, netlist):
     res["noise"] = (nd["frequency"], nd["inoise_spectrum"])
     res["sines"] = []
     thd_deck = (ROOT / "benches/thd.sp").read_text()
-    g100 = abs(res["diff"][1][int(np.argmin(abs(res["diff"][0] - F_SIG)))])
+    g100 = abs(point(*res["diff"], F_SIG, "differential run"))
     for mvpp in THD_MVPP + (RANGE_MVPP, None):
         if mvpp is None:                             # the knee run, from the range run
             _, t, vout, _ = res["sines"][-1]
@@ -141,11 +149,10 @@ def fit(tr):
     for pin in ("vdd", "vss"):
         k = modelfit.supply(*window(*tr[pin], *SUPPLY))
         p[f"k{pin[1:]}0"], p[f"k{pin[1:]}hf"], p[f"fp{pin[1:]}"] = k["k0"], k["khf"], k["fp"]
-    f, h = tr["fs"]
-    i = int(np.argmin(abs(f - F_SIG)))
-    if abs(f[i] - F_SIG) > 1e-6 * F_SIG or abs(h[i]) == 0:
-        raise FitError("fast-settle run: no point at 100 Hz")
-    p["fhfs"] = p["a0"] * F_SIG / abs(h[i]) - p["fh"]
+    h_fs = abs(point(*tr["fs"], F_SIG, "fast-settle run"))
+    if h_fs == 0:
+        raise FitError("fast-settle run: no gain at 100 Hz")
+    p["fhfs"] = p["a0"] * F_SIG / h_fs - p["fh"]
     p.update(modelfit.noise(*window(*tr["noise"], *NOISE)))
     runs = []
     for _, t, vout, _ in tr["sines"][:len(THD_MVPP)]:
@@ -165,7 +172,7 @@ def fit(tr):
     g100 = abs(modelfit.band_h(p, [F_SIG])[0])
     y = g100 * abs(cin[0]) * np.cos(2 * np.pi * F_SIG * u + np.angle(c[0]))
     y = y + p["a2"] * y ** 2 + p["a3"] * y ** 3
-    p["vknee"], shift = modelfit.knee(y, out, p["vlo"], p["vhi"])
+    p["vknee"], _ = modelfit.knee(y, out, p["vlo"], p["vhi"])      # the DC shift is not kept
     return p
 
 
@@ -175,6 +182,24 @@ MODEL_KEYS = ("a0", "fh", "flp", "qlp", "fhfs", "a2", "a3", "vlo", "vhi", "vknee
 
 def model_card(p):
     return ".model gtm gt_amp " + " ".join(f"{k}={p[k]:.9g}" for k in MODEL_KEYS)
+
+
+def thd_sweep(work, p, mvpp, t_start, t_end, name):
+    """THD of OUT - VREF of the model at each differential amplitude (mVpp) at 100 Hz: one copy
+    of the model a amplitude in one transient; THD over the whole periods from t_start."""
+    lines = [f"* model: THD of gt_amp against amplitude, {len(mvpp)} copies at once, 100 Hz",
+             model_card(p), f"Vdd vdd 0 {p['vdd0']:.9g}", "Vss vss 0 0", "Vfs fs 0 0"]
+    for i, a in enumerate(np.asarray(mvpp) / 4e3):      # each electrode: a quarter of the pp
+        lines += [f"Vp{i} elp{i} 0 sin(0.9 {a:.9g} 100)", f"Vn{i} eln{i} 0 sin(0.9 {-a:.9g} 100)",
+                  f"N{i} elp{i} eln{i} out{i} vref{i} fs vdd vss gtm", f"C{i} out{i} 0 2p"]
+    names = [f"vo{i}" for i in range(len(mvpp))]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "pre_osdi gt_amp.osdi", f"tran 10u {t_end:g} 0 5u"]
+    lines += [f"let vo{i} = v(out{i}) - v(vref{i})" for i in range(len(mvpp))]
+    lines += [f"wrdata {name}.dat {' '.join(names)}", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", work, name)
+    d = wavefile.read(work / f"{name}.dat", columns=names, until=t_end)
+    return np.array([thd.thd_db(d["time"], d[n], F_SIG, t_start) for n in names])
 
 
 def model_runs(work, p):
@@ -212,22 +237,8 @@ print inoise_total
 """
     text = ngspice(small, work, "model_small")
     res = {"g100_db": printed(text, "g100"), "vn_rms": printed(text, "inoise_total")}
-    lines = [f"* model: THD of gt_amp against amplitude, {len(SWEEP_MVPP)} copies at once, 100 Hz",
-             model_card(p), f"Vdd vdd 0 {vdd:.9g}", "Vss vss 0 0", "Vfs fs 0 0"]
-    for i, mvpp in enumerate(SWEEP_MVPP):
-        a = mvpp / 4e3
-        lines += [f"Vp{i} elp{i} 0 sin(0.9 {a:.9g} 100)", f"Vn{i} eln{i} 0 sin(0.9 {-a:.9g} 100)",
-                  f"N{i} elp{i} eln{i} out{i} vref{i} fs vdd vss gtm", f"C{i} out{i} 0 2p"]
-    outs = " ".join(f"vo{i}" for i in range(len(SWEEP_MVPP)))
-    lets = "\n".join(f"let vo{i} = v(out{i}) - v(vref{i})" for i in range(len(SWEEP_MVPP)))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "pre_osdi gt_amp.osdi", f"tran 10u {T_END:g} 0 5u", lets,
-              f"wrdata sweep.dat {outs}", ".endc", ".end"]
-    ngspice("\n".join(lines) + "\n", work, "model_sweep")
-    d = wavefile.read(work / "sweep.dat", columns=outs.split(), until=T_END)
     res["sweep_mvpp"] = SWEEP_MVPP
-    res["sweep_thd_db"] = np.array([thd.thd_db(d["time"], d[f"vo{i}"], F_SIG, T_START)
-                                    for i in range(len(SWEEP_MVPP))])
+    res["sweep_thd_db"] = thd_sweep(work, p, SWEEP_MVPP, T_START, T_END, "model_sweep")
     return res
 
 
@@ -238,11 +249,7 @@ def main():
     p = fit(tr)
     m = model_runs(work, p)
 
-    f, h = tr["diff"]
-    i = int(np.argmin(abs(f - F_SIG)))
-    if abs(f[i] - F_SIG) > 1e-6 * F_SIG:
-        raise FitError("differential run: no point at 100 Hz")
-    g_tr = 20 * math.log10(abs(h[i]))
+    g_tr = 20 * math.log10(abs(point(*tr["diff"], F_SIG, "differential run")))
     thd_tr = [thd.thd_db(t, v, F_SIG, T_START) for _, t, v, _ in tr["sines"]]
     thd_model = np.interp(np.log(THD_MVPP + (RANGE_MVPP, tr["od_mvpp"])), np.log(m["sweep_mvpp"]),
                           m["sweep_thd_db"])
@@ -252,13 +259,12 @@ def main():
     keep = (nf >= 1) & (nf <= 1e3)
     vn_tr = math.sqrt(np.trapezoid(nd[keep] ** 2, nf[keep]))
     psrr = {}
+    g_tr_1k = abs(point(*tr["diff"], 1e3, "differential run"))
+    g_model_1k = abs(modelfit.band_h(p, [1e3])[0])
     for pin, pre in (("vdd", "dd"), ("vss", "ss")):
-        ff, hh = tr[pin]
-        j = int(np.argmin(abs(ff - 1e3)))
         k = {"k0": p[f"k{pre}0"], "khf": p[f"k{pre}hf"], "fp": p[f"fp{pre}"]}
-        gd = abs(modelfit.band_h(p, [1e3])[0])
-        psrr[pin] = (20 * math.log10(abs(h[np.argmin(abs(f - 1e3))]) / abs(hh[j])),
-                     20 * math.log10(gd / abs(modelfit.supply_h(k, [1e3])[0])))
+        psrr[pin] = (20 * math.log10(g_tr_1k / abs(point(*tr[pin], 1e3, f"{pin} run"))),
+                     20 * math.log10(g_model_1k / abs(modelfit.supply_h(k, [1e3])[0])))
 
     out = {
         "a0_db": 20 * math.log10(p["a0"]), "fh_hz": p["fh"], "flp_khz": p["flp"] / 1e3,

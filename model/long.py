@@ -57,21 +57,7 @@ def setup(params_path, outdir):
 def run_thd(params_path, outdir):
     """THD of OUT - VREF against the differential input amplitude, 100 Hz."""
     corner, p, out = setup(params_path, outdir)
-    lines = [f"* model: THD against amplitude, {corner}", fit.model_card(p),
-             f"Vdd vdd 0 {p['vdd0']:.9g}", "Vss vss 0 0", "Vfs fs 0 0"]
-    names = []
-    for i, mvpp in enumerate(THD_MVPP):
-        a = mvpp / 4e3
-        lines += [f"Vp{i} elp{i} 0 sin(0.9 {a:.9g} 100)", f"Vn{i} eln{i} 0 sin(0.9 {-a:.9g} 100)",
-                  f"N{i} elp{i} eln{i} out{i} vref{i} fs vdd vss gtm", f"C{i} out{i} 0 2p"]
-        names.append(f"vo{i}")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "pre_osdi gt_amp.osdi", "tran 10u 100m 0 5u"]
-    lines += [f"let vo{i} = v(out{i}) - v(vref{i})" for i in range(len(THD_MVPP))]
-    lines += [f"wrdata thd_sweep.dat {' '.join(names)}", ".endc", ".end"]
-    fit.ngspice("\n".join(lines) + "\n", out, "thd_sweep")
-    d = wavefile.read(out / "thd_sweep.dat", columns=names, until=0.1)
-    thd_db = np.array([thd.thd_db(d["time"], d[n], F_SIG, 40e-3) for n in names])
+    thd_db = fit.thd_sweep(out, p, THD_MVPP, 40e-3, 0.1, "thd_sweep")
     x1 = modelfit.crossing(THD_MVPP, thd_db, -40.0)
     table = out / "thd_amplitude.csv"
     table.write_text("vin_mvpp,thd_db\n" + "".join(f"{a:.4g},{t:.2f}\n"
@@ -107,7 +93,7 @@ def run_wake(params_path, outdir):
     t = d["time"]
     grid = np.arange(0, WAKE_END, 1e-4)
     per = int(round(1 / F_SIG / 1e-4))
-    worst_t, worst_x, worst_i = 0.0, 0.0, 0
+    worst_t, worst_i = 0.0, 0
     rows = []
     for i, n in enumerate(names):
         v = np.interp(grid, t, d[n])
@@ -116,11 +102,9 @@ def run_wake(params_path, outdir):
         after = tc >= t_rel[i] + WAKE_RAMP
         ts = modelfit.settled_after(tc[after], offset[after], WAKE_LIMIT) - t_rel[i]
         excursion = v[grid >= t_rel[i]]
-        x = max(excursion.max(), -excursion.min())
         rows.append((i, ts, excursion.min(), excursion.max()))
         if ts > worst_t:
             worst_t, worst_i = ts, i
-        worst_x = max(worst_x, x)
     (out / "wake.csv").write_text("phase,t_settle_s,vmin_v,vmax_v\n" + "".join(
         f"{i},{ts:.4f},{lo:.4f},{hi:.4f}\n" for i, ts, lo, hi in rows))
     vmin = min(r[2] for r in rows)
