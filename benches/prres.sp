@@ -1,4 +1,4 @@
-* prres: the pseudo-resistor with its bias, at the operating point. One gt_pr as the INN-OUT element
+* prres: the pseudo-resistor with its bias, at the operating point. One gt_pr as channel 1's INN-OUT element
 * (half A referred to VREF, half B to OUT) with gt_prb and gt_bias from the MCU's 1 uA; VREF, OUT and
 * the INN end (a) are bench sources at 0.389 VDD. OUT is moved, as in the amplifier (INN is a
 * virtual ground), and the current is taken where the element meets INN. Small-signal R from
@@ -12,8 +12,10 @@
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias
-XB vdd 0 ibias 0 ib_ota ib_buf ib_spare ib_fs ib_pr gt_bias
-XPB vdd 0 ib_pr vref out ga gb gt_prb
+XB vdd 0 ibias 0 ib_ota1 ib_ota2 ib_buf ib_fs ib_pr gt_bias
+* channel 2's replica on its own OUT2, at VREF
+Vout2 out2 0 {0.389*vdd}
+XPB vdd 0 ib_pr vref out out2 ga gb gb2 kc gt_prb
 Vvref vref 0 {0.389*vdd}
 Vout out 0 {0.389*vdd}
 Va a 0 {0.389*vdd}

@@ -1,8 +1,9 @@
 * gt_chan: one amplifier channel
 * oa OTA output, fb feedback side (joined at OUT above; the loop bench injects between them);
 * cn, cnb the compensation node and its booster's input (joined above; the loop bench injects
-* between them); fsg switch gate (0 = closed); ga, gb pseudo-resistor gate biases
-.subckt gt_chan vdd vss elp eln oa fb cn cnb vref ib fsg ga gb pd
+* between them); fsg switch gate (0 = closed), kc the switches' clamp gate; ga, gb pseudo-resistor
+* gate biases (gb this channel's own)
+.subckt gt_chan vdd vss elp eln oa fb cn cnb vref ib fsg kc ga gb pd
 * ---- capacitors: cap_mim_m3_1 units of 200 fF (9.85 x 9.85), gain Cin/Cf = 100 by unit count
 * Cin 100 units: kT/C and input noise at 10 kOhm source
 XCINN eln inn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=100 mult=100
@@ -15,8 +16,8 @@ XCC oa cn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=25 mult=25
 * ---- bias: INN from the output (half A at VREF, half B at OUT), INP from VREF
 XPRN inn fb ga gb vref fb vss gt_pr
 XPRP inp vref ga ga vref vref vss gt_pr
-XFSN inn fb vref fsg vdd vss gt_fs
-XFSP inp vref vref fsg vdd vss gt_fs
+XFSN inn fb vref fsg kc vss gt_fs
+XFSP inp vref vref fsg kc vss gt_fs
 XOTA vdd vss inp inn oa o1 cn cnb ib pd gt_ota
 * ---- estimated wire loads: ~100 um of met2 on INN and INP, ~60 um on cn
 Cw_inn inn vss 10f
