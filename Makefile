@@ -54,6 +54,23 @@ clean::
 	rm -rf $(RTL_DIR)
 
 # ---------------------------------------------------------------------------
+# Bench netlists: the macro's top level with a 0 V source on each block's vdd,
+# generated from design/gulltail.spice, for the supply bench's per-block currents
+# ---------------------------------------------------------------------------
+BENCH_DIR := build/bench
+
+.PHONY: bench
+all: bench
+bench: $(BENCH_DIR)/gulltail_metered.spice
+
+$(BENCH_DIR)/gulltail_metered.spice: design/gulltail.spice benches/metered.py
+	mkdir -p $(BENCH_DIR)
+	$(PYTHON) benches/metered.py design/gulltail.spice $@
+
+clean::
+	rm -rf $(BENCH_DIR)
+
+# ---------------------------------------------------------------------------
 # Tests of the measurements (gulltail/) on tests/cases/
 # ---------------------------------------------------------------------------
 PYTHON ?= python3

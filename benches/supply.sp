@@ -1,12 +1,16 @@
-* supply: supply current of the Gull-Tail macro from a transient (a failed operating point would
-* leave latches and gigaohm nodes anywhere). PD is high from 0 to 300 us, then low. gt_seq's gates
+* supply: supply current of the two-channel Gull-Tail macro from a transient (a failed operating
+* point would leave latches and gigaohm nodes anywhere), both channels biased, awake and loaded.
+* PD is high from 0 to 300 us, then low. The macro is gulltail_metered (build/bench/, generated
+* from design/gulltail.spice by benches/metered.py): the same top level with each block's vdd
+* through a 0 V source, so each block's current is printed (i_<block>_ua active, i_<block>_pd_na in
+* power-down; the gates' and the IBIAS pin's too). gt_seq's gates
 * (the flow's final netlist, build/flow/gt_seq_gates.spice from `make flow`) sit on the macro's VDD
 * with CLK32 running throughout, and drive FS: it falls on the 16th CLK32 edge after PD, ~787 us
 * (fs_fall_us; no active figure unless it fell before 1.0 ms). Power-down current is averaged over
 * three whole CLK32 periods from 200 us, the active current over 1.0 to 1.2 ms. Each figure is the
 * VDD pin plus the IBIAS pin: i_pd_na counts the analog blocks, the IBIAS pin and the gates.
 .include $ROOT/design/gt_chan.spice
-.include $ROOT/design/gulltail.spice
+.include $ROOT/build/bench/gulltail_metered.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/build/flow/gt_seq_gates.spice
 .option gmin=1e-18
@@ -15,10 +19,14 @@ Vsup vsup 0 {vdd}
 Xref vsup ibs mcu_ibias
 * ammeter on the IBIAS pin: i(vmi) flows into the pin
 Vmi ibs ibias 0
-Vp ep 0 0.9
-Vn en 0 0.9
-Rp ep elp 10k
-Rn en eln 10k
+Vp1 ep1 0 0.9
+Vn1 en1 0 0.9
+Rp1 ep1 elp1 10k
+Rn1 en1 eln1 10k
+Vp2 ep2 0 0.9
+Vn2 en2 0 0.9
+Rp2 ep2 elp2 10k
+Rn2 en2 eln2 10k
 * logic with real edges (20 ns) through 1 kOhm
 Vpd pds 0 pulse({vdd} 0 300u 20n 20n 1 2)
 Rpd pds pd 1k
@@ -52,17 +60,19 @@ Vck ck 0 pwl(
 + ) r=0 td={299u-9*tclk}
 Eck clks 0 ck 0 {vdd}
 Rclk clks clk 1k
-Xdut vdd 0 elp eln out vref ibias pd fs gulltail
-* sequencer gates on the macro's VDD; FS from their own output buffer
-Xseq vdd 0 clk pd fs ready gt_seq_gates
+Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs gulltail_metered
+* sequencer gates on the macro's VDD (through an ammeter); FS from their own output buffer
+Vm_seq vdd vdd_seq 0
+Xseq vdd_seq 0 clk pd fs ready gt_seq_gates
 * READY: a short wire to the MCU
 Cready ready 0 10f
 * half supply, for the FS threshold (draws nothing from vdd)
 Ehalf vhalf 0 vdd 0 0.5
-XCL out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
+XCL1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
+XCL2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 .control
 set num_threads=1
-save i(vdd) i(vmi) v(out) v(vref) v(fs) v(vhalf)
+save i(vdd) i(vmi) i(vm_seq) i(v.xdut.vm_xbias) i(v.xdut.vm_xprb) i(v.xdut.vm_xramp) i(v.xdut.vm_xdiv) i(v.xdut.vm_xbuf) i(v.xdut.vm_xch1) i(v.xdut.vm_xch2) v(out1) v(out2) v(vref) v(fs) v(vhalf)
 tran 1u 1.2m 0 2u
 let itot = -i(vdd) + i(vmi)
 * power-down: three whole CLK32 periods, so every clock edge is counted once
@@ -77,11 +87,31 @@ let i_ibias_pd_na = 1e9*i_ibias_pd
 let fs_fall_us = 1e6*t_fs_fall
 let fs_ok = (fs_fall_us lt 1000) and (fs_min_pd gt 0.9*v(vhalf)[0]*2) and (fs_max_act lt 0.1*v(vhalf)[0]*2)
 print i_pd_na i_ibias_pd_na fs_fall_us
+* each block's share of the power-down current
+foreach blk xbias xprb xramp xdiv xbuf xch1 xch2
+  meas tran ib_pd avg i(v.xdut.vm_$blk) from=200u to=$&t_pd_end
+  let i_{$blk}_pd_na = 1e9*ib_pd
+  print i_{$blk}_pd_na
+end
+meas tran iseq_pd avg i(vm_seq) from=200u to=$&t_pd_end
+let i_gates_pd_na = 1e9*iseq_pd
+print i_gates_pd_na
 * the active figure only once the gates have released FS (and held it high in power-down)
 if fs_ok
   meas tran i_act avg itot from=1.0m to=1.2m
   let i_active_ua = 1e6*i_act
   print i_active_ua
+  meas tran i_ibias_act avg i(vmi) from=1.0m to=1.2m
+  let i_ibias_ua = 1e6*i_ibias_act
+  print i_ibias_ua
+  foreach blk xbias xprb xramp xdiv xbuf xch1 xch2
+    meas tran ib_act avg i(v.xdut.vm_$blk) from=1.0m to=1.2m
+    let i_{$blk}_ua = 1e6*ib_act
+    print i_{$blk}_ua
+  end
+  meas tran iseq_act avg i(vm_seq) from=1.0m to=1.2m
+  let i_gates_ua = 1e6*iseq_act
+  print i_gates_ua
 else
   echo "supply: FS did not fall before 1.0 ms, or was not high in power-down: no active figure"
 end

@@ -1,8 +1,9 @@
 """Model fit: the Gull-Tail model (model/gt_amp.va) fitted at the running corner.
 
 The command bench `model` of signoff/gulltail.toml. At the corner that signoff gives, it simulates
-the macro on transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the OTA core extracted):
-model/blocks.sp (gain, supply gains, noise, fast-settle gain) and benches/thd.sp at two amplitudes.
+the two-channel macro on transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the OTA core
+extracted): model/blocks.sp (gain, supply gains, noise, fast-settle gain) and benches/thd.sp at
+four amplitudes, both reading channel 1 (the model is one channel's).
 It fits every parameter, compiles the model with OpenVAF and runs it in ngspice for the 100 Hz
 gain, THD against amplitude and the integrated noise. Nothing is kept between runs.
 
@@ -126,13 +127,13 @@ def transistors(work, header, netlist):
         deck = thd_deck.replace("sin(0.9 1.25m 100)", f"sin(0.9 {amp} 100)")
         deck = deck.replace("sin(0.9 -1.25m 100)", f"sin(0.9 -{amp} 100)")
         if deck.count(f"{amp} 100)") != 2:
-            raise FitError("benches/thd.sp: its 5 mVpp sources are not where the fit expects")
+            raise FitError("benches/thd.sp: channel 1's 5 mVpp sources are not where the fit expects")
         name = f"thd_{mvpp:g}mvpp"
         folder = work / name
         folder.mkdir(exist_ok=True)
         ngspice(transistor_deck(deck, header, netlist), folder, name)
-        d = wavefile.read(folder / "thd.dat", columns=["vout", "vin"], until=T_END)
-        res["sines"].append((mvpp, d["time"], d["vout"], d["vin"]))
+        d = wavefile.read(folder / "thd.dat", columns=["vout1", "vin1"], until=T_END)
+        res["sines"].append((mvpp, d["time"], d["vout1"], d["vin1"]))
     return res
 
 
