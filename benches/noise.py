@@ -1,41 +1,59 @@
-"""Post script of the noise bench: the settle-mode estimate of the noise that the release of the
-fast-settle switches freezes on Cin (an estimate from .noise, see gulltail.frozen), from the
-spectra and the gate ramp that benches/noise.sp wrote.
+"""Post script of the noise bench: the contributions to each channel's input-referred noise, and
+the frozen-noise estimate (an estimate from .noise: benches/noise.sp, gulltail.frozen).
 
-Also the contributions to the input-referred noise at OUT (1 Hz to 1 kHz), from contrib.raw: by
-block (vn_blk_<path>_uv) and the eight largest devices (vn_dev_<path>_uv), in uV rms.
+Contributions, 1 Hz to 1 kHz at OUTn, from contrib1.raw and contrib2.raw: by block
+(vn_blk_<path>_uv_chn, the six largest) and by device (vn_dev_<path>_uv_chn, the eight largest),
+in uV rms at the input.
 
-Prints t_efold_us (the switch's e-fold time at turn-off) and frozen_out_mvrms, the differential
-voltage frozen on the two Cin times Cin/Cf = 100, at OUT: the spectrum through the release
-(t_e) and the settle window (from the release, at most 488 us after enable, to 4 ms), plus kT/Cin
-for each of the two input switches."""
+Frozen noise at OUT in mV rms, each spectrum of frozen.dat integrated from 1 mHz to 100 MHz and
+checked against ngspice's total in frozen_total.txt: frozen_<ratio>_mvrms_chn for each ratio
+(eq: rn = rp; rn3, rn10: rn = 3 rp, 10 rp; rp3, rp10: rp = 3 rn, 10 rn), channel 1's share of each
+resistor (frozen_<ratio>_rn_mvrms_ch1, _rp_), each channel's worst (frozen_out_mvrms_chn) and the
+worst of all (frozen_out_mvrms)."""
 import os
 from pathlib import Path
 
 from gulltail import frozen, noiseraw, wavefile
 
-C_IN = 20e-12          # 100 units of 200 fF (gt_chan)
-GAIN = 100.0           # Cin / Cf
-T_WINDOW = 4e-3 - 457e-6   # longest time from the release to the end of the settle window
-TURN_OFF = (0.35, 0.55)  # gate window above V(a) = VREF where the lvt switch turns off (|Vtp| ~ 0.45 V)
+CHANNELS = ("1", "2")
+RATIOS = ("eq", "rn3", "rn10", "rp3", "rp10")
+F_LOW, F_HIGH = 1e-3, 1e8
+
+
+def contributions(folder, ch):
+    totals = noiseraw.read(folder / f"contrib{ch}.raw")
+    for depth, tag, count in ((2, "blk", 6), (3, "dev", 8)):
+        groups = noiseraw.by_instance(totals, depth=depth)
+        for name, vn in sorted(groups.items(), key=lambda kv: (-kv[1], kv[0]))[:count]:
+            print(f"vn_{tag}_{name.replace('.', '_')}_uv_ch{ch} = {vn * 1e6:.4f}")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    ramp = wavefile.read(folder / "ramp.dat", columns=["time", "v(g2)", "v(r2)"], until=400e-6)
-    vref = float(ramp["v(r2)"][-1])
-    t_e = frozen.efold_time(ramp["time"], ramp["v(g2)"], vref + TURN_OFF[0], vref + TURN_OFF[1], temp_c=temp)
-    print(f"t_efold_us = {t_e * 1e6:.3f}")
-    spec = wavefile.read(folder / "frozen.dat", columns=["frequency", "onoise_spectrum"], until=1e8)
-    v = frozen.frozen_rms(spec["frequency"], spec["onoise_spectrum"], t_e, C_IN, temp_c=temp,
-                          switches=2, t_w=T_WINDOW)
-    print(f"frozen_out_mvrms = {GAIN * v * 1e3:.4f}")
-    totals = noiseraw.read(folder / "contrib.raw")
-    for depth, tag, count in ((2, "blk", 6), (3, "dev", 8)):
-        groups = noiseraw.by_instance(totals, depth=depth)
-        for name, vn in sorted(groups.items(), key=lambda kv: -kv[1])[:count]:
-            print(f"vn_{tag}_{name.replace('.', '_')}_uv = {vn * 1e6:.4f}")
+    for ch in CHANNELS:
+        contributions(folder, ch)
+    columns = [f"s_{r}_ch{ch}" for ch in CHANNELS for r in RATIOS]
+    spectra = wavefile.read(folder / "frozen.dat", columns=columns, until=F_HIGH)
+    freq = spectra["frequency"]
+    if freq[0] > F_LOW * (1 + 1e-6):
+        raise SystemExit(f"noise.py: frozen.dat starts at {freq[0]:g} Hz, not {F_LOW:g} Hz")
+    shares = [f"{side}_{r}_ch1" for r in RATIOS for side in ("rn", "rp")]
+    totals = frozen.read_totals(folder / "frozen_total.txt",
+                                [f"t_{r}_ch{ch}" for ch in CHANNELS for r in RATIOS] + shares)
+    per = {}
+    for ch in CHANNELS:
+        per[ch] = {r: frozen.checked_rms(freq, spectra[f"s_{r}_ch{ch}"], totals[f"t_{r}_ch{ch}"])
+                   for r in RATIOS}
+        for r in RATIOS:
+            print(f"frozen_{r}_mvrms_ch{ch} = {per[ch][r] * 1e3:.4f}")
+    for r in RATIOS:
+        for side in ("rn", "rp"):
+            print(f"frozen_{r}_{side}_mvrms_ch1 = {totals[f'{side}_{r}_ch1'] * 1e3:.4f}")
+    for ch in CHANNELS:
+        print(f"frozen_out_mvrms_ch{ch} = {frozen.worst(per[ch])[1] * 1e3:.4f}")
+    every = {f"{r}_ch{ch}": per[ch][r] for ch in CHANNELS for r in RATIOS}
+    print(f"frozen_out_mvrms = {frozen.worst(every)[1] * 1e3:.4f}")
+
 
 if __name__ == "__main__":
     main()

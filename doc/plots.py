@@ -41,14 +41,16 @@ def _finish(fig, a, png, xlabel, ylabel, title, legend=7, which="both"):
 
 
 def function(dat, png):
-    d = wavefile.read(dat, columns=["time", "vout", "vref", "fs", "pd", "fsg", "rdy"])
+    d = wavefile.read(dat, columns=["time", "vout1", "vout2", "vref", "fs", "pd", "fsg", "rdy"])
     t = d["time"] * 1e3
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
-    a1.plot(t, d["vout"], lw=0.8, label="OUT")
-    a1.plot(t, d["vref"], lw=0.8, label="VREF")
+    a1.plot(t, d["vout1"], lw=0.8, label="OUT1")
+    a1.plot(t, d["vout2"], lw=0.8, label="OUT2")
+    a1.plot(t, d["vref"], lw=0.8, ls="--", label="VREF")
     a1.set_ylabel("V")
     a1.legend(loc="lower right")
-    a1.set_title("Wake-up and 2 mVpp 1 kHz burst, whole circuit, extracted OTA core, tt\n(function bench; doc/plots.py)", fontsize=9)
+    a1.set_title("Wake-up, then a 1 kHz burst (2 mVpp on channel 1, 1 mVpp in antiphase on channel 2),\n"
+                 "whole circuit, extracted OTA core, tt (function bench; doc/plots.py)", fontsize=9)
     a2.plot(t, d["pd"], lw=0.8, label="PD")
     a2.plot(t, d["fs"], lw=0.8, label="FS (gt_seq)")
     a2.plot(t, d["fsg"], lw=0.8, label="switch gate (gt_ramp)")
@@ -63,29 +65,32 @@ def function(dat, png):
 
 
 def ac(dat, png):
-    d = wavefile.read(dat, columns=["frequency", "gdb"])
+    d = wavefile.read(dat, columns=["frequency", "gdb1", "gdb2"])
     fig, a = plt.subplots(figsize=(7, 3.5))
-    a.semilogx(d["frequency"], d["gdb"], lw=1)
+    a.semilogx(d["frequency"], d["gdb1"], lw=1, label="channel 1")
+    a.semilogx(d["frequency"], d["gdb2"], lw=1, ls="--", label="channel 2")
     a.axhspan(39.5, 40.5, xmin=0, xmax=1, color="g", alpha=0.1)
     a.axvline(20, color="k", lw=0.5, ls=":")
     a.axvline(2e3, color="k", lw=0.5, ls=":")
     a.set_ylim(20, 45)
-    _finish(fig, a, png, "frequency (Hz)", "OUT / (ELP - ELN) (dB)",
-            "Differential gain, 2 pF load, electrodes through 10 kOhm, extracted OTA core, tt\n(ac bench; doc/plots.py)", legend=None)
+    _finish(fig, a, png, "frequency (Hz)", "OUTn / (ELPn - ELNn) (dB)",
+            "Differential gain of each channel, 2 pF load, electrodes through 10 kOhm, extracted OTA core, tt\n(ac bench; doc/plots.py)")
 
 
 def psrr(dat, png):
     names = ["a_diff", "a_vdd_out", "a_vdd_outref", "a_vss_out", "a_vss_outref", "a_cm_out", "a_cm_outref"]
-    d = wavefile.read(dat, columns=["frequency"] + names)
+    d = wavefile.read(dat, columns=["frequency"] + [n + ch for ch in "12" for n in names])
     f = d["frequency"]
     fig, a = plt.subplots(figsize=(7, 3.5))
     for name, label in (("a_vdd_out", "VDD pin, OUT"), ("a_vdd_outref", "VDD pin, OUT - VREF"),
                         ("a_vss_out", "VSS pin, OUT"), ("a_vss_outref", "VSS pin, OUT - VREF"),
                         ("a_cm_out", "common mode, OUT")):
-        a.semilogx(f, 20 * np.log10(d["a_diff"] / d[name]), lw=1, label=label)
+        line, = a.semilogx(f, 20 * np.log10(d["a_diff1"] / d[name + "1"]), lw=1, label=label + ", channel 1")
+        a.semilogx(f, 20 * np.log10(d["a_diff2"] / d[name + "2"]), lw=1, ls="--", color=line.get_color())
     a.axhline(60, color="k", lw=0.5, ls=":")
     _finish(fig, a, png, "frequency (Hz)", "input-referred rejection (dB)",
-            "Rejection of each pin and of common mode, against the macro's VSS, extracted OTA core, tt\n(psrr bench; doc/plots.py)")
+            "Rejection of each pin and of common mode, against the macro's VSS, extracted OTA core, tt\n"
+            "(psrr bench, channel 2 dashed; doc/plots.py)")
 
 
 def timing(dat, png):
@@ -120,14 +125,15 @@ def _pairs(args):
 def ac_corners(png, *args):
     fig, a = plt.subplots(figsize=(7, 3.5))
     for corner, dat in _pairs(args):
-        d = wavefile.read(dat, columns=["frequency", "gdb"])
-        a.semilogx(d["frequency"], d["gdb"], lw=1, label=corner)
+        d = wavefile.read(dat, columns=["frequency", "gdb1", "gdb2"])
+        line, = a.semilogx(d["frequency"], d["gdb1"], lw=1, label=corner)
+        a.semilogx(d["frequency"], d["gdb2"], lw=1, ls="--", color=line.get_color())
     a.axhspan(39.5, 40.5, color="g", alpha=0.1)
     a.axvline(20, color="k", lw=0.5, ls=":")
     a.axvline(2e3, color="k", lw=0.5, ls=":")
     a.set_ylim(20, 45)
-    _finish(fig, a, png, "frequency (Hz)", "OUT / (ELP - ELN) (dB)",
-            "Differential gain at each corner, 2 pF load, extracted OTA core\n(ac bench; doc/plots.py)")
+    _finish(fig, a, png, "frequency (Hz)", "OUTn / (ELPn - ELNn) (dB)",
+            "Differential gain at each corner, 2 pF load, extracted OTA core\n(ac bench, channel 1 solid, channel 2 dashed; doc/plots.py)")
 
 
 def noise(png, *args):

@@ -1,66 +1,96 @@
-"""Noise frozen on the input capacitors when the fast-settle switches open: an estimate from .noise.
+"""Frozen noise at release: an estimate from .noise.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the charge
-that a release leaves on the two Cin is estimated from the spectrum S(f) (V^2/Hz) of their
-differential voltage, (INP - ELP) - (INN - ELN), with the switches closed:
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise that
+the fast-settle switches freeze at OUT is estimated from .noise in run mode with each switch
+replaced by a resistor (benches/noise.sp). This module integrates those output spectra, checks
+each against ngspice's own total, and picks the worst.
 
-    v_frozen^2 = integral S(f) |H_off(f)|^2 |H_win(f)|^2 df  +  sum over switches of k T / C_in
+    v_out^2 = integral S(f)^2 df        (S in V/sqrt(Hz), as ngspice's onoise_spectrum)
 
-H_off = 1 / (1 + j 2 pi f t_e): a switch whose gate ramps slowly stops following once R_on C_in
-exceeds the time t_e its resistance takes to grow one e-fold, so the record is band-limited by one
-pole at 1/(2 pi t_e); each switch's own thermal noise at that point adds k T / C_in. In weak
-inversion the resistance grows one e-fold per n kT/q of gate voltage: t_e = n kT/q / ramp slope.
-H_win = j 2 pi f t_w / (1 + j 2 pi f t_w): what is frozen is the difference between the noise at
-the release and the noise still present at a later time within the window t_w (the OTA's own
-noise stays at its input after release); parts slower than the window cancel. One pole
-approximates the difference 1 - exp(-j 2 pi f t_w). t_w = None leaves it out (an upper bound).
-"""
+Between two points the power S^2 is taken as a power law, which is exact for white and 1/f noise
+and follows a pole's slopes, as ngspice's own integration does."""
+
+import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 from gulltail.record import arrays
 
-K_B = 1.380649e-23
-Q_E = 1.602176634e-19
 
-
-def efold_time(t, g, v_lo, v_hi, n=1.3, temp_c=27.0):
-    """t_e = n kT/q / (dV/dt of the gate g between v_lo and v_hi, first rising pass).
-
-    Fails when g does not rise through both levels, or does not rise between them."""
-    t, g = arrays(t, g)
-    if not v_lo < v_hi:
-        raise ValueError(f"empty gate window [{v_lo:g}, {v_hi:g}] V")
-    times = []
-    for level in (v_lo, v_hi):
-        above = np.nonzero(g >= level)[0]
-        above = above[above > 0]
-        if above.size == 0 or g[above[0] - 1] >= level:
-            raise ValueError(f"the gate never rises through {level:g} V")
-        i = above[0]
-        w = (level - g[i - 1]) / (g[i] - g[i - 1])
-        times.append(t[i - 1] + w * (t[i] - t[i - 1]))
-    if not times[1] > times[0]:
-        raise ValueError("the gate does not rise between the two levels")
-    slope = (v_hi - v_lo) / (times[1] - times[0])
-    return n * K_B * (temp_c + 273.15) / Q_E / slope
-
-
-def frozen_rms(freq, spectrum, t_e, c_in, temp_c=27.0, switches=2, t_w=None):
-    """RMS differential voltage frozen on the input capacitors c_in: the spectrum (V/sqrt(Hz), as
-    ngspice's onoise_spectrum) through H_off (and H_win when t_w is given), integrated by the
-    trapezoidal rule, plus k T / c_in for each of `switches` switches."""
-    freq, spectrum = arrays(freq, spectrum)
-    if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
+def integrate(freq, density):
+    """Integral of density^2 over freq (V^2 for a density in V/sqrt(Hz)), a power law between
+    points (trapezoidal where a point is zero). Fails on a negative or non-finite density, or a
+    frequency that is not positive and strictly increasing."""
+    freq, density = arrays(freq, density)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
         raise ValueError("a noise density must be finite and not negative")
-    if not (t_e > 0 and c_in > 0) or (t_w is not None and not t_w > 0):
-        raise ValueError("t_e, c_in and t_w must be positive")
-    if switches < 0:
-        raise ValueError("the number of switches cannot be negative")
-    weight = 1 / (1 + (2 * np.pi * freq * t_e) ** 2)
-    if t_w is not None:
-        x = (2 * np.pi * freq * t_w) ** 2
-        weight = weight * x / (1 + x)
-    weighted = spectrum ** 2 * weight
-    band = float(np.sum((weighted[1:] + weighted[:-1]) * np.diff(freq)) / 2)
-    return float(np.sqrt(band + switches * K_B * (temp_c + 273.15) / c_in))
+    if freq[0] <= 0:
+        raise ValueError("frequencies must be positive")
+    p1, p2 = density[:-1] ** 2, density[1:] ** 2
+    f1, f2 = freq[:-1], freq[1:]
+    log_r = np.log(f2 / f1)
+    band = (p1 + p2) / 2 * (f2 - f1)
+    law = (p1 > 0) & (p2 > 0)
+    slope = np.log(p2[law] / p1[law]) / log_r[law]     # p ~ f^slope
+    x = (slope + 1) * log_r[law]
+    small = np.abs(x) < 1e-12
+    growth = np.where(small, 1.0, np.expm1(x) / np.where(small, 1.0, x))
+    band[law] = p1[law] * f1[law] * log_r[law] * growth
+    return float(np.sum(band))
+
+
+def rms(freq, density):
+    """RMS value (V) of the spectrum density (V/sqrt(Hz)) over freq."""
+    return math.sqrt(integrate(freq, density))
+
+
+def worst(figures):
+    """(name, value) of the largest of {name: value}. Fails when empty or a value is not finite."""
+    if not figures:
+        raise ValueError("no figures to pick the worst from")
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"not a finite figure: {', '.join(bad)}")
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
+
+
+def read_totals(path, names):
+    """{name: value} of the lines 'name = number' that ngspice's print wrote to path. Fails when
+    the file is missing, a line is anything else, a value is not a finite number, or one of
+    `names` is absent."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise ValueError(f"{path}: cannot read ({err.strerror})") from err
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = _LINE.fullmatch(line)
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: not 'name = number': {line.strip()!r}")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def checked_rms(freq, density, total, rel=0.02):
+    """rms(freq, density), failing unless it lies within rel of ngspice's own total (V): the
+    spectrum is the one its analysis integrated, whole."""
+    value = rms(freq, density)
+    if not math.isclose(value, total, rel_tol=rel):
+        raise ValueError(f"the spectrum integrates to {value:.4g} V, ngspice's total is {total:.4g} V")
+    return value

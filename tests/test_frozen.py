@@ -1,83 +1,131 @@
-"""frozen.efold_time and frozen.frozen_rms on signals with known answers."""
+"""frozen: output noise spectra integrated to known answers, the worst of several figures, and
+ngspice's totals read from tests/cases."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gulltail.frozen import K_B, Q_E, efold_time, frozen_rms
+from gulltail.frozen import checked_rms, integrate, read_totals, rms, worst
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+K_B = 1.380649e-23
 
 
-def test_efold_time_of_linear_ramp():
-    t = np.linspace(0, 400e-6, 4001)
-    g = np.clip((t - 20e-6) * 6.5e3, 0, 1.8)          # 6.5 mV/us from 20 us
-    vt = K_B * 300.15 / Q_E
-    assert efold_time(t, g, 1.0, 1.3, n=1.3, temp_c=27) == pytest.approx(1.3 * vt / 6.5e3, rel=1e-3)
+def sweep(f0, f1, per_decade=20):
+    """A .noise frequency sweep: per_decade points a decade from f0 to f1."""
+    n = int(round(per_decade * math.log10(f1 / f0)))
+    return np.logspace(math.log10(f0), math.log10(f1), n + 1)
 
 
-def test_efold_time_scales_with_temperature_and_n():
-    t = np.linspace(0, 1e-3, 1001)
-    g = t * 2e3
-    a = efold_time(t, g, 0.5, 1.0, n=1.0, temp_c=0)
-    b = efold_time(t, g, 0.5, 1.0, n=2.0, temp_c=70)
-    assert b / a == pytest.approx(2 * 343.15 / 273.15, rel=1e-6)
+def rc_noise(f, r, c, temp_c=27.0):
+    """Thermal noise of r seen across c (V/sqrt(Hz)): sqrt(4 k T r) through the pole 1/(2 pi r c)."""
+    return np.sqrt(4 * K_B * (temp_c + 273.15) * r) / np.sqrt(1 + (2 * np.pi * f * r * c) ** 2)
 
 
-def test_efold_time_needs_a_rising_gate():
-    t = np.linspace(0, 1e-3, 101)
-    with pytest.raises(ValueError, match="never rises"):
-        efold_time(t, 1.8 - t * 1e3, 1.0, 1.3)          # a falling gate
-    with pytest.raises(ValueError, match="never rises"):
-        efold_time(t, t * 1e3, 1.0, 1.3)                # stops at 1.0 V
-    with pytest.raises(ValueError, match="empty gate window"):
-        efold_time(t, t * 2e3, 1.3, 1.0)                # levels in the wrong order
+def test_resistor_across_cf_leaves_kt_over_c():
+    # 1 Gohm across 200 fF, 1 mHz to 100 MHz as the bench sweeps: kT/C, 143.9 uV at 27 C
+    f = sweep(1e-3, 1e8)
+    got = rms(f, rc_noise(f, 1e9, 200e-15))
+    assert got == pytest.approx(math.sqrt(K_B * 300.15 / 200e-15), rel=1e-3)
+    assert got == pytest.approx(143.9e-6, rel=1e-3)
 
 
-def test_white_noise_through_the_release_pole():
-    # flat 100 nV/rtHz to 1 GHz through a pole at 1/(2 pi t_e): noise bandwidth 1/(4 t_e)
-    f = np.logspace(0, 9, 20001)
-    t_e, c = 5e-6, 20e-12
-    got = frozen_rms(f, np.full_like(f, 100e-9), t_e, c, temp_c=27, switches=1)
-    want = np.sqrt((100e-9) ** 2 / (4 * t_e) + K_B * 300.15 / c)
-    assert got == pytest.approx(want, rel=2e-3)
+def test_white_through_one_pole():
+    # 100 nV/rtHz through a pole at 1 kHz: noise bandwidth pi/2 x 1 kHz, 3.963 uV
+    f = sweep(1e-3, 1e8)
+    s = 100e-9 / np.sqrt(1 + (f / 1e3) ** 2)
+    assert rms(f, s) == pytest.approx(100e-9 * math.sqrt(math.pi / 2 * 1e3), rel=1e-3)
 
 
-def test_slower_release_freezes_less():
-    f = np.logspace(0, 9, 2001)
-    s = np.full_like(f, 50e-9)
-    assert frozen_rms(f, s, 5e-6, 20e-12) < frozen_rms(f, s, 0.1e-6, 20e-12)
+def test_a_factor_of_two_shows():
+    f = sweep(1e-3, 1e8)
+    s = rc_noise(f, 1e9, 200e-15)
+    assert rms(f, 2 * s) == pytest.approx(2 * rms(f, s), rel=1e-12)
+    assert integrate(f, 2 * s) == pytest.approx(4 * integrate(f, s), rel=1e-12)
+    # half the capacitance, twice the power
+    assert integrate(f, rc_noise(f, 1e9, 100e-15)) == pytest.approx(2 * integrate(f, s), rel=2e-3)
 
 
-def test_quiet_switches_leave_kt_over_c_each():
-    f = np.logspace(0, 8, 101)
-    one = frozen_rms(f, np.zeros_like(f), 1e-6, 20e-12, temp_c=27, switches=1)
-    two = frozen_rms(f, np.zeros_like(f), 1e-6, 20e-12, temp_c=27, switches=2)
-    assert one == pytest.approx(np.sqrt(K_B * 300.15 / 20e-12), rel=1e-9)   # 14.4 uV
-    assert two == pytest.approx(np.sqrt(2) * one, rel=1e-9)
+def test_power_laws_are_exact_on_a_coarse_grid():
+    f = np.logspace(0, 6, 7)                       # one point a decade
+    assert integrate(f, np.full(7, 1e-6)) == pytest.approx(1e-12 * (1e6 - 1), rel=1e-12)
+    assert integrate(f, 1e-6 / np.sqrt(f)) == pytest.approx(1e-12 * math.log(1e6), rel=1e-12)
+    assert integrate(f, 1e-6 * f) == pytest.approx(1e-12 * (1e18 - 1) / 3, rel=1e-12)
 
 
-def test_window_removes_slow_noise_only():
-    # 1/f noise of 1 uV/rtHz at 1 Hz, 1 Hz to 1 MHz: slower than the window it cancels
-    f = np.logspace(0, 6, 60001)
-    s = 1e-6 / np.sqrt(f)
-    t_e, t_w = 1e-9, 3.5e-3
-    whole = frozen_rms(f, s, t_e, 1.0, switches=0)
-    windowed = frozen_rms(f, s, t_e, 1.0, switches=0, t_w=t_w)
-    # integral of (1e-12/f) x^2/(1+x^2), x = 2 pi f t_w: 1e-12 (ln(1 + x^2) / 2) between the ends
-    x0, x1 = 2 * np.pi * t_w, 2 * np.pi * 1e6 * t_w
-    want = np.sqrt(1e-12 * (np.log(1 + x1 ** 2) - np.log(1 + x0 ** 2)) / 2)
-    assert windowed == pytest.approx(want, rel=2e-3)
-    assert whole == pytest.approx(np.sqrt(1e-12 * np.log(1e6)), rel=2e-3)
-    assert windowed < whole
+def test_a_zero_point_falls_back_to_trapezoids():
+    f = np.array([1.0, 2.0, 3.0])
+    assert integrate(f, np.array([0.0, 2.0, 2.0])) == pytest.approx(2.0 + 4.0, rel=1e-12)
+    assert integrate(f, np.zeros(3)) == 0.0
+
+
+@pytest.mark.parametrize("order", [("eq", "rn10"), ("rn10", "eq")])
+def test_worst_is_the_largest_in_either_order(order):
+    values = {"eq": 0.79e-3, "rn10": 0.93e-3}
+    figures = {name: values[name] for name in order}
+    assert worst(figures) == ("rn10", 0.93e-3)
+
+
+def test_worst_needs_finite_figures():
+    with pytest.raises(ValueError, match="no figures"):
+        worst({})
+    with pytest.raises(ValueError, match="finite"):
+        worst({"eq": 0.79e-3, "rn10": math.nan})
 
 
 def test_bad_spectra_fail():
-    f = np.logspace(0, 8, 11)
+    f = sweep(1, 1e3)
+    good = np.full_like(f, 1e-6)
     with pytest.raises(ValueError, match="finite"):
-        frozen_rms(f, np.full_like(f, np.nan), 1e-6, 20e-12)
-    with pytest.raises(ValueError, match="finite"):
-        frozen_rms(f, -np.ones_like(f), 1e-6, 20e-12)
+        integrate(f, np.where(f > 10, np.nan, good))
+    with pytest.raises(ValueError, match="negative"):
+        integrate(f, -good)
     with pytest.raises(ValueError, match="strictly increase"):
-        frozen_rms(f[::-1], np.ones_like(f), 1e-6, 20e-12)
+        integrate(f[::-1], good)
     with pytest.raises(ValueError, match="length"):
-        frozen_rms(f, np.ones(5), 1e-6, 20e-12)
+        integrate(f, good[:-1])
     with pytest.raises(ValueError, match="positive"):
-        frozen_rms(f, np.ones_like(f), 1e-6, 20e-12, t_w=0)
+        integrate(np.array([0.0, 1.0, 2.0]), np.ones(3))
+
+
+def test_totals_read_from_print():
+    t = read_totals(CASES / "frozen_total.txt", ["t_eq_ch1", "t_rn10_ch1"])
+    assert t["t_eq_ch1"] == pytest.approx(7.8834287918e-04, rel=1e-12)
+    assert t["t_rn10_ch1"] == pytest.approx(9.2650291501e-04, rel=1e-12)
+    assert t["rn_eq_ch1"] == pytest.approx(1.4344537551e-04, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, names, match", [
+    ("frozen_total_garbled.txt", ["t_eq_ch1"], r":2: not"),
+    ("frozen_total_cut.txt", ["t_eq_ch1"], r":2: not"),
+    ("frozen_total.txt", ["t_eq_ch1", "t_rp10_ch2"], "no t_rp10_ch2"),
+    ("no_such_file.txt", [], "cannot read"),
+])
+def test_bad_totals_fail(name, names, match):
+    with pytest.raises(ValueError, match=match):
+        read_totals(CASES / name, names)
+
+
+def test_spectrum_must_match_ngspice_total():
+    f = sweep(1e-3, 1e8)
+    s = rc_noise(f, 1e9, 200e-15)
+    kt_c = math.sqrt(K_B * 300.15 / 200e-15)
+    assert checked_rms(f, s, kt_c) == pytest.approx(kt_c, rel=1e-3)
+    with pytest.raises(ValueError, match="ngspice's total"):
+        checked_rms(f, s, 2 * kt_c)
+    with pytest.raises(ValueError, match="ngspice's total"):
+        checked_rms(f[:100], s[:100], kt_c)                  # a spectrum cut at 100 Hz
+
+
+def test_post_fails_on_an_empty_run_folder(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "frozen_out_mvrms" not in done.stdout
