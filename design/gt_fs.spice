@@ -8,10 +8,14 @@
 XMA mid g a mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.5 pd=7.16 ps=7 mult=1
 * MB, same device; its overlap charge lands on mid and b, both driven
 XMB b g mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 mult=1
-* MC clamp 0.42/4, the replica of gt_prb's XKD: ~40 nS about c (mid within a millivolt of c against
-* the ramp's coupling and the junctions' leakage), at most ~1 nA when a railed b forward-biases
-* MB's junction into mid
+* MC clamp 0.42/4, the replica of gt_prb's XKD: ~35 nS about c against the ramp's coupling and the
+* leakage into mid; at most ~1 nA into c when a railed b lifts mid above it
 XMC mid k c vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
+* MD shunt 0.42/0.15, gate on c: ~0.4 nA about c at ff_hot (mid within 11 mV of c); should a
+* railed b push MB's leakage (~1.7 uA at ff_hot) into mid, it takes it to vss with mid ~0.5 V under
+* g, so MA leaks picoamperes into a, not nanoamperes; least gate area, so its channel charge
+* barely moves c
+XMD vss c mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
 * well of mid to substrate, ~7 x 2.4 um, fed by b or c, never by a
 XDWM vss mid sky130_fd_pr__model__parasitic__diode_pd2nw area=16.8 perim=18.8
 .ends gt_fs
