@@ -188,3 +188,19 @@ model-long: rtl layout
 
 clean::
 	rm -rf $(LONG_DIR)
+
+# ---------------------------------------------------------------------------
+# Indirect against Miller compensation, outside CI: the product and a copy with
+# tests/cases/miller_tuned.patch (Cc to the second-stage gate through Rz, tuned to the same
+# pm_settle at tt) through the loop and psrr benches at every corner
+# ---------------------------------------------------------------------------
+#
+#   make miller-compare   build/miller/compare.md (about 8 minutes on two cores)
+MILLER_DIR := build/miller
+
+.PHONY: miller-compare
+miller-compare: rtl layout
+	bash benches/compare_miller.sh $(MILLER_DIR)
+
+clean::
+	rm -rf $(MILLER_DIR)
