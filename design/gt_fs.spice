@@ -8,9 +8,9 @@
 XMA mid g a mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.5 pd=7.16 ps=7 mult=1
 * MB, same device; its overlap charge lands on mid and b, both driven
 XMB b g mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 mult=1
-* MG lvt 2/0.5 on g: joins mid to the clamp and the shunt only once g is ~0.45 V above c, as MA
-* and MB let go, so neither draws current through MA while it opens (settle spread)
-XMG mid g m2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1
+* MG 1/0.15 on g: joins mid to the clamp and the shunt only once g is ~0.6 V above c, after MA and
+* MB have let go, so neither draws current through MA while it opens (settle spread)
+XMG mid g m2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 * MC clamp 0.42/4, the replica of gt_prb's XKD: ~35 nS about c against the ramp's coupling and the
 * leakage into mid; at most ~1 nA into c when a railed b lifts mid above it
 XMC m2 k c vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1

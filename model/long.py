@@ -84,6 +84,11 @@ def run_wake(params_path, outdir):
         lines += [f"Vfs{i} fs{i} 0 pwl(0 {vdd:.9g} {t0:.9g} {vdd:.9g} {t0 + WAKE_RAMP:.9g} 0)",
                   f"N{i} elp eln out{i} vref{i} fs{i} vdd vss gtm", f"C{i} out{i} 0 2p"]
         names.append(f"vo{i}")
+    # the step is capped at 5 us until the last release has ended: the high-pass corner moves by
+    # decades within each FS ramp, and a coarse step through it leaves a false offset at OUT.
+    # Breakpoints from a pulse train in a loop of its own: an edge every 5 us, then 20 us steps
+    t_cap = t_rel[-1] + WAKE_RAMP + 0.2e-3
+    lines += [f"Vbp bp 0 pulse(0 1 0 5u 5u 5u 20u {math.ceil(t_cap / 20e-6)})", "Rbp bp 0 1k"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "pre_osdi gt_amp.osdi", f"tran 20u {WAKE_END:g} 0 20u"]
     lines += [f"let vo{i} = v(out{i}) - v(vref{i})" for i in range(WAKE_PHASES)]
