@@ -156,6 +156,7 @@ clean::
 #   make wake-long   three seconds from the wake-up at ff_hot, 10 mismatch samples: the end
 #                    state of OUT - VREF and MID - RAW against the operating point
 #   make corners-mismatch   ac, psrr and function with 10 samples at ss_cold and ff_hot_low
+#   make recovery-long   channel 1's own recovery from a 10 ms overload of either sign, each corner
 #   make model-long  the model fitted afresh at each corner (signoff's bench model), then on
 #                    the model: THD against amplitude, the wake-up with the 5 mVpp 100 Hz input
 #                    present, and a 64 s noise record; figures in build/long/model_*/long/*.txt,
@@ -164,9 +165,15 @@ clean::
 LONG_DIR := build/long
 MODEL_CORNERS := tt ss_cold ff_hot ff_hot_low
 
-.PHONY: wake-long corners-mismatch model-long
+.PHONY: wake-long corners-mismatch model-long recovery-long
 wake-long: rtl layout
 	signoff sim signoff/long/wake.toml wake_long --corner ff_hot --samples 10 --out $(LONG_DIR)/wake
+
+# channel 1's own recovery from a 10 ms overload of either sign, two seconds, at each corner
+recovery-long: rtl layout
+	for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/long/recovery.toml recovery_long --corner $$c --samples 0 --out $(LONG_DIR)/recovery_$$c || exit 1; \
+	done
 
 corners-mismatch: rtl layout
 	for c in ss_cold ff_hot_low; do \

@@ -19,6 +19,10 @@ XPRP inp vref ga ga vref vref vss gt_pr
 XFSN inn fb vref fsg kc vss gt_fs
 XFSP inp vref vref fsg kc vss gt_fs
 XOTA vdd vss inp inn oa o1 cn cnb ib pd gt_ota
+* output limiter lvt 1/1, gate on the OTA's PMOS bias line (~VDD - 0.85 V), well on oa: takes the
+* output stage's 3 uA once oa is ~0.45 V under VDD, so a railed OUT leaves the switch's b-side
+* device off (at VDD it passes ~1.7 uA at 70 C into the middle node, and the gigaohm side leaks)
+XLIM vss ib oa oa sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- estimated wire loads: ~100 um of met2 on INN and INP, ~60 um on cn
 Cw_inn inn vss 10f
 Cw_inp inp vss 10f

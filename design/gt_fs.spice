@@ -8,16 +8,12 @@
 XMA mid g a mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.5 pd=7.16 ps=7 mult=1
 * MB, same device; its overlap charge lands on mid and b, both driven
 XMB b g mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 mult=1
-* MG 1/0.15 on g: joins mid to the clamp and the shunt only once g is ~0.6 V above c, after MA and
-* MB have let go, so neither draws current through MA while it opens (settle spread)
+* MG 1/0.15 on g: joins mid to the clamp only once g is ~0.6 V above c, after MA and MB have let
+* go, so the clamp draws no current through MA while it opens (settle spread)
 XMG mid g m2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1
 * MC clamp 0.42/4, the replica of gt_prb's XKD: ~35 nS about c against the ramp's coupling and the
-* leakage into mid; at most ~1 nA into c when a railed b lifts mid above it
+* leakage into mid; at most ~1 nA into c when a b high above c forward-biases MB's junction into mid
 XMC m2 k c vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
-* MD shunt 0.42/0.15, gate on c: ~0.4 nA about c at ff_hot; should a railed b push MB's leakage
-* (~1.7 uA at ff_hot) into mid, it takes most of it to vss, so MA leaks less into a; least gate
-* area, so its channel charge barely moves c
-XMD vss c m2 mid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1
 * well of mid to substrate, ~7 x 2.4 um, fed by b or c, never by a
 XDWM vss mid sky130_fd_pr__model__parasitic__diode_pd2nw area=16.8 perim=18.8
 .ends gt_fs
