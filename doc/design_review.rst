@@ -2,12 +2,15 @@ Gull-Tail review table
 ======================
 
 Every case raised in the design reviews of Gull-Tail: the review of the plan (R1 to R11), its
-second reading (S1, S2) and the review of the first whole circuit (V1 to V10), with its severity,
+second reading (S1, S2), the review of the first whole circuit (V1 to V10), the review of the drawn
+core, the model and the sequencer (W1 to W3) and the review of the two-channel change (X1 to X3),
+with its severity,
 the fix as built (or the reason for none), the test or run that shows it, and the result. Unless a
 line says otherwise, a result comes from ``signoff run signoff/gulltail.toml`` (CI) on four
 corners (tt; ss_cold: ss, 0 C, 1.62 V; ff_hot: ff, 70 C, 1.98 V; ff_hot_low: ff, 70 C, 1.62 V) with
 10 mismatch samples at tt where the row asks for them, and names whether it is schematic or
-extracted. The README lists each run's date and the extracted rows. Severity: *high* (a binding
+extracted. Every result is of the two-channel macro, the worse channel's figure, unless a line
+says it comes from the one-channel circuit before the change. The README lists each run's date and the extracted rows. Severity: *high* (a binding
 row fails or the circuit does not work), *medium* (a row's margin or a stated budget),
 *low* (documents, benches).
 
@@ -27,33 +30,37 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - high
      - Regulated cascodes (lvt boosters), 0.4 pF MOS gate on each booster output; 6 um T-switch.
      - loop bench, pm_settle, every corner
-     - 54.3 to 68.7 deg (>= 45), gain margin >= 11.7 dB; extracted OTA core.
+     - 54.5 (ss_cold) to 68.9 deg (>= 45), gain margin >= 15.8 dB; each channel's loop
+       injected alone; extracted OTA core.
    * - R2
      - Reference ripple reaches the ADC through OUT - VREF.
      - high
      - MID filter (gt_pr, gt_fs, 10 pF) before the follower; readings of OUT - VREF.
      - psrr bench, OUT and OUT - VREF on both pins
-     - VDD readings 110 to 113 dB at 1 kHz (nominal corners); the worst reading is the VSS
-       one (V1).
+     - VDD readings 110.2 to 111.9 dB at 1 kHz (nominal corners), >= 103.9 dB over the samples
+       at tt, ss_cold and ff_hot_low; the worst reading is the VSS one (V1).
    * - R3
      - An NMOS-input reference follower has no room for its tail at VREF = 0.63 V.
      - high
      - PMOS-input (lvt) five-transistor follower, PMOS tail.
      - loop bench: saturation margins of gt_buf, pm_ref
-     - ss_cold margins 0.44 / 0.44 / 0.57 V; pm_ref >= 90.0 deg.
+     - ss_cold margins 0.44 / 0.44 / 0.58 V (the least over corners 0.13 V, the output-side pair
+       device at ff_hot_low); pm_ref >= 91.5 deg with both channels' INP networks on VREF in the
+       fast-settle mode.
    * - R4
      - A switch body diode across Cf is forward-biased by the output swing.
      - high
      - T-switch, both devices in one well on the middle node, clamped to VREF while open.
      - thd bench, every corner
-     - -62.2 (ff_hot) to -65.3 dB; extracted OTA core.
+     - -58.3 (ff_hot_low) to -64.7 dB (tt); both channels driven; extracted OTA core. The
+       output limiter (X1) costs 4 dB at ff_hot_low.
    * - R5
      - Junction leakage times the pseudo-resistance pulls the inputs off VREF.
      - high
      - No n+ or well junction on INP/INN; every junction on them sits near 0 V; junction areas on
        every device; wells of the pseudo-resistors on driven nodes.
      - ac bench, vin_err_mv (op, gmin 1e-18)
-     - <= 0.015 mV at the corners; <= 2.4 mV over the samples (that is the OTA's offset).
+     - <= 0.016 mV at the corners; <= 1.92 mV over the tt samples (the OTA's offset).
    * - R6
      - Power-up with PD low leaves gt_seq's flops at random.
      - medium
@@ -80,13 +87,14 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - medium
      - Bounded pseudo-resistor, mirrored about its middle; R_PR set by a replica.
      - thd bench; prres bench
-     - THD <= -62.2 dB; R_PR 0.60 to 0.85 Tohm, R_PR Cf <= 0.17 s.
+     - THD <= -58.3 dB; R_PR 0.60 to 0.85 Tohm, R_PR Cf <= 0.17 s.
    * - R9
      - NMOS mirror flicker.
      - medium
      - Mirror of nfet_01v8_lvt 24/8 (lower flicker coefficient and Vgs), pair 4 x 25/2 a side.
      - noise bench, contributions by device
-     - 4.69 to 4.98 uVrms in all; mirror 2.8 uV a device, pair 1.8 uV (tt).
+     - 4.69 to 4.98 uVrms in all; mirror 2.0 uV a device, pair 0.65 uV a finger group (tt,
+       channel 1; extracted device names).
    * - R10
      - CI time.
      - low
@@ -99,9 +107,10 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
    * - R11
      - Noise frozen at release.
      - medium
-     - Gate ramp from IBIAS (~280 us); a .noise estimate.
+     - Gate ramp from IBIAS (~280 us), one ramp for both sides of each channel; a .noise
+       estimate with the switches as resistors (W1).
      - noise bench, frozen_out_mvrms (estimate)
-     - 2.15 to 2.55 mVrms at OUT (estimate) against the project row's 2.0: pending (V8).
+     - 0.84 (ss_cold) to 1.05 mVrms (ff_hot) at OUT, an estimate (W1); row frozen_noise met.
    * - S1
      - The OTA's own noise frozen over its full bandwidth was left out of the settle budget.
      - medium
@@ -117,8 +126,10 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        5 mVpp 100 Hz input present, released at eight phases of it)
      - pr_tau 0.12 to 0.17 s (<= 1). With the input present, OUT's offset from VREF is within
        10 mV 0.34 s (ff_hot) to 0.62 s (ss_cold) after the release; OUT - VREF stays within
-       -0.495 to +0.494 V, inside the output's range (-0.63 to +0.91 V at the nearest corner).
-       Model, fitted from the extracted OTA core and schematic blocks.
+       -0.494 to +0.493 V, inside the output's range at every corner (at ff_hot_low +0.477 V
+       against the range's +0.507 V, set by the output limiter). Model, fitted from channel 1 of
+       the two-channel macro (extracted OTA core, schematic blocks), each release with the step
+       capped at 5 us.
    * - V1
      - The VSS reading is the common-mode rejection in disguise: 63 dB at tt, 47.6 dB at ff, 70 C,
        1.62 V, set by the OTA's own common-mode conversion.
@@ -130,16 +141,13 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        the mirror and second stage made lvt so that both cascode drains sit alike.
      - psrr bench (both pins, four readings), cmrr_50 (project row), 10 samples; the same bench
        with gmin 1e-15 and with the KLU solver (once, outside CI)
-     - Worst of four readings (extracted OTA core): 77.0 to 103.8 dB at the nominal corners;
-       >= 75.9 dB over the samples at tt, ss_cold and ff_hot_low; cmrr_50 >= 75.8 dB. Before the
-       inputs were routed as mirror images in the layout, ff_hot read 69.8 dB (doc/failures.md,
-       27). On the schematic the VSS and common-mode readings moved between 78 and 104 dB with
-       gmin and solver (the kit's charge model of the pseudo-resistor elements near Vds = 0,
-       doc/failures.md, 21); the VDD readings hold within 1 dB. With Cc in the Miller position
-       (the planted fault's copy, extracted core) the VSS sor_100k falls from 52.1 to 47.0 dB at
-       tt and from 50.7 to 46.4 dB at ff_hot_low, the VDD one from 55.1 to 53.0 dB, the VSS
-       psrr at 1 kHz holds, and the settle-mode phase margin falls from 65.8 to 32.4 deg: the
-       fault fails pm_settle.
+     - Worst of four readings (extracted OTA core), each channel: 90.5 to 109.9 dB at the
+       nominal corners; >= 80.0 dB over the tt samples, 81.2 over the ss_cold and 74.3 over the
+       ff_hot_low samples; cmrr_50 >= 74.3 dB. Earlier (one-channel circuit): before the inputs
+       were routed as mirror images in the layout, ff_hot read 69.8 dB (doc/failures.md, 27). On
+       the schematic the VSS and common-mode readings moved between 78 and 104 dB with gmin and
+       solver (the kit's charge model of the pseudo-resistor elements near Vds = 0,
+       doc/failures.md, 21). The VDD readings hold within 1 dB. The Miller comparison is W3.
    * - V2
      - Offset multiplied by the input-side junctions: G_j R_PR ~ 16 at 70 C; with 3 mV in series,
        OUT 130 mV off VREF, gain_low and THD fail.
@@ -153,10 +161,12 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        these junctions: listed (gj_rpr).
      - ac bench out_offset (project row, 10 samples); 3 mV in series with the OTA input at ff_hot
        (scratch copy, once); wake_long (3 s from the wake-up at ff_hot, 10 samples, outside CI)
-     - out_offset <= 2.44 mV at tt samples, 0.10 to 7.67 mV at ff_hot_low samples (<= 20);
-       MID - RAW < 0.1 mV. 3 mV in series: OUT - VREF 9.7 mV at ff_hot, THD -57.4 dB.
-       wake_long (extracted OTA core) ends within 0.23 mV of the operating point in all 10
-       samples; the worst sample -7.49 mV at the operating point, -7.71 mV after 3 s.
+     - out_offset <= 1.97 mV at tt samples, <= 1.96 at ss_cold and 1.5 to 6.25 mV at ff_hot_low
+       samples (<= 20); MID - RAW < 0.1 mV. 3 mV in series (one-channel circuit, not run again):
+       OUT - VREF 9.7 mV at ff_hot, THD -57.4 dB. wake_long (two channels, extracted OTA core,
+       step capped through the release) ends within 0.04 mV of the operating point in all 20
+       channels of the 10 samples; the worst channel -6.11 mV at the operating point and after
+       3 s.
    * - V3
      - The operating-point check watches only the virtual ground.
      - medium
@@ -168,21 +178,22 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - high
      - Cascoded pair (A0 far above 80 dB), pair 25/2 (gm1 up, input capacitance down).
      - ac bench, 10 samples at tt, and at ss_cold and ff_hot_low once; gt_ota a0 row
-     - gain_low >= 39.76 dB (tt samples), >= 39.70 (ss_cold samples), >= 39.79 (ff_hot_low
-       samples); gain_high <= 40.06 dB; a0 101.3 to 105.8 dB (extracted core). At the crossing
-       ff, 70 C, 1.62 V with passives high gain_low is 39.69 dB (datasheet, crossings).
+     - gain_low >= 39.75 dB (corners), >= 39.76 (tt samples), >= 39.71 (ss_cold samples), >= 39.78
+       (ff_hot_low samples); gain_high <= 40.05 dB; a0 101.3 to 105.8 dB (extracted core). The
+       crossings are in the datasheet.
    * - V5
      - THD margin 1.5 dB at ff, 70 C, 1.62 V.
      - medium
      - Cascoded, balanced first stage; bounded pseudo-resistor.
      - thd bench at four corners; with 3 mV in series at ff_hot (once)
-     - -62.5 dB at ff_hot_low; -57.4 dB at ff_hot with 3 mV in series (3-sigma offset ~2.4 mV).
+     - -58.3 dB at ff_hot_low (the output limiter's knee is 0.51 V above VREF at 1.62 V; 4.3 dB of
+       margin); -57.4 dB at ff_hot with 3 mV in series (one-channel circuit, not run again).
    * - V6
      - The booster loops have no margin of their own on any bench.
      - medium
      - Booster input brought out (cnb), joined to cn at the channel; Middlebrook injection there.
      - loop bench, pm_boost (project row), run and settle mode
-     - 83.3 to 87.2 deg, gain margin >= 11.7 dB.
+     - 83.1 to 87.2 deg, gain margin >= 11.6 dB, each channel's booster.
    * - V7
      - Noise 8.49 uVrms, 1.5 dB of margin, all flicker of the mirror.
      - medium
@@ -196,7 +207,8 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        ramp 8.35 mVrms; 280 us ramp 2.34 to 2.70; this circuit 2.15 to 2.55). Stays listed; the
        datasheet gives the estimated chance of a wake-up outside 10 mV.
      - noise bench; function bench samples
-     - Listed (frozen_noise); chance estimate in doc/datasheet.md.
+     - Withdrawn by W1: the floor it assumed (kT/Cin at the gain of 100) holds only if the
+       inverting side lets go first. frozen_noise is met (R11).
    * - V9
      - The harness's reference mirror ran in triode, and its supply stayed quiet.
      - low
@@ -209,3 +221,80 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - doc/ with this table, the datasheet and the failures; design files open with a title.
      - reading
      - Done.
+   * - W1
+     - The frozen-noise estimate assumed kT/Cin at the gain of 100 for each switch; both sides open
+       on one ramp, so each switch leaves about kT/Cf at OUT and the row is reachable.
+     - medium
+     - The estimator is .noise in run mode with each switch as a resistor (rn across INN-OUT, rp
+       across INP-VREF), 1 mHz to 100 MHz, every source counted, at rn = rp and at ratios of 3 and
+       10 each way; the kit's 3-sigma ratio of two switches in their turn-off region is at most 2
+       (dc sweeps of 200 pairs on the kit's tt mismatch models at 0, 27 and 70 C, once, outside
+       CI).
+     - noise bench, frozen_out_mvrms (estimate), both channels
+     - 0.84 (ss_cold) to 1.05 mVrms (ff_hot), the worst at rn = 10 rp; each resistor's own share
+       0.13 to 0.16 mVrms (kT/Cf). Row frozen_noise met and off the pending list; extracted OTA
+       core.
+   * - W2
+     - A coarse time step through the release leaves a false output (OUT 665 mV under VREF after
+       the ramp with a 20 us cap).
+     - medium
+     - Every long run caps the step at 5 us until the ramp has ended: wake_long by breakpoints
+       from a pulse source in its own loop to 1.5 ms (the deck voids itself if a step exceeds
+       5 us there); the overload bench at 5 us throughout; recovery_long by breakpoints through
+       the release and the first step and again around the second; the model's long wake-up
+       run by breakpoints every 5 us until the last release's ramp has ended.
+     - wake_long (``make wake-long``, ff_hot, outside CI); a 2 ms copy of its deck at tt with
+       the cap at 20 us and at 5 us (once)
+     - wake_long at ff_hot, 10 samples, both channels: largest step before 1.5 ms 2.6 us; OUT - VREF
+       1.5 ms after the enable -3.25 to +1.90 mV (the operating point's offsets); at 3 s within
+       0.04 mV of the operating point in all 20 channels. The 2 ms copy at tt: OUT - VREF after
+       the ramp -101 mV with the cap at 20 us, -3.5 uV at 5 us. The model's wake-up with a live
+       input (make model-long) runs with the same cap through each release.
+   * - W3
+     - The technique's benefit is not shown: no Miller circuit of equal phase margin beside the
+       product.
+     - low
+     - tests/cases/miller_tuned.patch: Cc (25 units, 5 pF) to o1 through Rz, res_high_po 0.35/39
+       (~39 kOhm), tuned to the product's pm_settle at tt; benches/compare_miller.sh.
+     - ``make miller-compare`` (outside CI): loop and psrr, four corners, no mismatch samples
+     - pm_settle 65.9 (indirect) and 66.1 deg (Miller) at tt. Supply to output at 100 kHz,
+       indirect better at every corner: VSS by 2.5 to 6.9 dB, VDD by 0.8 to 7.4 dB (the most at
+       ff_hot_low). At 1 kHz the VSS readings agree within 0.1 dB, VDD within 0.4 dB except
+       ff_hot_low (indirect 4.9 dB better). The margins match at tt only (Miller 59 to 62 deg over
+       the corners, indirect 54.5 to 69). Extracted OTA core; datasheet.
+   * - X1
+     - A railed channel drags the shared reference: the switch's b-side diffusion on OUT sits in
+       the middle well, which the clamp tied hard to VREF (VREF 0.694 to 0.950 V at tt).
+     - high
+     - The clamp (nfet 0.42/4, gate kc from a 1 nA replica on VREF) carries at most ~1 nA into
+       VREF and joins the middle node through MG (on the ramp) only after the switch has let go;
+       an output limiter in each channel (lvt 1/1, gate on the OTA's bias line) keeps a railed OUT
+       ~0.45 V under VDD, so the b-side device stays off (doc/failures.md, 33 to 36). Fault
+       clamp_on_ramp puts the hard clamp back.
+     - overload bench, row ref_overload (project), every corner; fault clamp_on_ramp;
+       recovery_long (``make recovery-long``, outside CI)
+     - VREF moves 0.13 (ss_cold) to 0.25 mV (ff_hot) with channel 1 held at either rail for 10 ms
+       (<= 1); channel 2's OUT2 - VREF moves 0.13 to 0.30 mV. The fault reads 1.6 to 89 mV. A
+       1.2 V lead-on step on ELP1 moves VREF by 342 to 481 mV for about 0.1 ms (through the
+       VREF-well junctions of the INP pseudo-resistor, a printed figure); channel 2 is back within
+       1 mV in 0.25 to 0.26 ms. Channel 1's own recovery from a 10 ms overload (recovery_long,
+       outside CI): OUT1 is back within 10 mV of VREF
+       0.1 ms after the step's end (the record's resolution) at every corner, 13.7 ms after the
+       negative step at ff_hot_low. Extracted OTA core.
+   * - X2
+     - The active-current margin is thin: 18.2 uA for two channels against 20.
+     - medium
+     - The divider's string at a quarter of its current (7.2 MOhm, 0.25 uA) behind the MID filter;
+       the supply bench prints each block's current (a metered copy of the top level,
+       benches/metered.py).
+     - supply bench, i_active, tt; per-block currents
+     - 17.49 uA at tt (target 18): each channel 7.56, follower 0.92, IBIAS 1.00, divider 0.25,
+       ramp 0.10, gate biases 0.09, gt_seq's gates 0.01. Power-down 27.4 nA at ff_hot (gates
+       19.5, each channel 2.0, bias 2.0, follower 2.0). Extracted OTA core.
+   * - X3
+     - Rejected: the n-well diode's name.
+     - low
+     - No change: the kit's combined diode models define
+       sky130_fd_pr__model__parasitic__diode_pd2nw as a subcircuit, and every deck loads it.
+     - every bench (the diodes are in gt_pr, gt_prb and gt_fs)
+     - No change.

@@ -1,58 +1,62 @@
 # Gull-Tail
 
 Gull-Tail is a power-gated ECG/EMG amplifier macro for a SKY130 wearable microcontroller: two
-electrodes in (each through 10 kOhm), 40 dB of AC-coupled differential gain from 20 Hz to 2 kHz into
-the 2 pF sampling capacitor of the MCU's ADC, around a buffered 0.7 V reference, from 1.62 to 1.98 V
-and 0 to 70 C, at 10.7 uA active and 25 nA in power-down (sequencer gates included). Its OTA uses indirect compensation: the
-compensation capacitor returns from the output to the low-impedance cascode source node (`cn`) of the
-first stage's NMOS load, not to the second-stage gate, so supply ripple is not coupled onto the
-output the way a Miller capacitor couples it. A wake-up sequencer (SystemVerilog) holds fast-settle
-switches across the gigaohm bias elements while the circuit wakes, then lets them go slowly. A
-Verilog-A model (`model/gt_amp.va`), fitted afresh at each corner from runs of the transistor
-circuit, stands in for the macro in system simulations.
+channels that share one reference, each with two electrodes in (each through 10 kOhm) and 40 dB
+of AC-coupled differential gain from 20 Hz to 2 kHz into the 2 pF sampling capacitor of the MCU's
+ADC, around a buffered 0.7 V reference common to both, from 1.62 to 1.98 V and 0 to 70 C, at
+17.5 uA active (both channels) and 27 nA in power-down (sequencer gates included). Its OTA uses
+indirect compensation: the compensation capacitor returns from the output to the low-impedance
+cascode source node (`cn`) of the first stage's NMOS load, not to the second-stage gate, so supply
+ripple is not coupled onto the output the way a Miller capacitor couples it. A wake-up sequencer
+(SystemVerilog) holds fast-settle switches across the gigaohm bias elements while the circuit
+wakes, then lets them go slowly. A Verilog-A model (`model/gt_amp.va`), fitted afresh at each
+corner from runs of one channel of the transistor circuit, stands in for a channel in system
+simulations.
 
 Every block is hand-written SPICE on the kit's 1.8 V devices, cap_mim_m3_1 and res_high_po
 (`design/`); nothing ideal stands in or between the blocks. The OTA core is drawn
-(`layout/gt_ota.py`) and every sign-off bench simulates its extraction; the other blocks are
-simulated from their schematics with junction areas and estimated wire loads.
+(`layout/gt_ota.py`) and every sign-off bench simulates its extraction in both channels; the other
+blocks are simulated from their schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
 ```
+             one channel (gt_chan), twice: channel 1 and channel 2
 ELN -[10k]-||Cin 20p-+------------------------------------------ INN --|-\
-                     +-- Cf 200f ----------+                             |  >- gt_ota -- OA --+-- OUT
+                     +-- Cf 200f ----------+                             |  >- gt_ota -- OA --+-- OUTn
                      +-- gt_pr (ga | gb) --+-- FB (OUT side)       INP --|+/      cn --||Cc--+   2 pF (ADC)
                      +-- gt_fs (T) --------+
 ELP -[10k]-||Cin 20p-+------------------------------------------ INP
                      +-- Cg 200f -- VSS
                      +-- gt_pr (ga | ga) ---------- VREF
                      +-- gt_fs (T) ---------------- VREF
+             shared by both channels
 VDD -gt_div- RAW -[gt_pr || gt_fs]- MID =Cmid 10p -gt_buf (PMOS-input 5T follower)- VREF (to the ADC too)
-IBIAS 1 uA -gt_bias- IB_OTA 0.5u, IB_BUF 0.5u, IB_SPARE 0.5u, IB_FS 0.1u -gt_ramp- switch gate FSG
-                                                      IB_PR 0.1u -gt_prb- ga = VREF - Vb, gb = OUT - Vb
+IBIAS 1 uA -gt_bias- IB_OTA1 0.5u, IB_OTA2 0.5u, IB_BUF 0.5u, IB_FS 0.1u -gt_ramp- switch gate FSG
+                     IB_PR 0.1u -gt_prb- ga = VREF - Vb, gb1 = OUT1 - Vb, gb2 = OUT2 - Vb, kc = VREF + Vgs(1 nA)
 CLK32, PD -gt_seq (SystemVerilog)- FS (1 = switches closed), READY          PD: every analog block (1 = off)
 ```
 
-In band `OUT = VREF + 100 (ELP - ELN)`; Cin : Cf : Cg = 100 : 1 : 1 units of 200 fF.
+In band `OUTn = VREF + 100 (ELPn - ELNn)` for n = 1, 2; Cin : Cf : Cg = 100 : 1 : 1 units of 200 fF.
 
 | cell | file | job |
 |---|---|---|
 | gt_ota | design/gt_ota.spice | two-stage OTA: pfet_01v8_lvt pair (4 x 25/2 a side) with cascodes whose gate follows the tail node, lvt NMOS mirror 24/8 with regulated cascodes, `cn` brought out for Cc and `cnb` for its booster; lvt NMOS second stage with a VDD-referenced self-cascode PMOS load. Drawn: `layout/gt_ota.py` |
 | gt_pr | design/gt_pr.spice | pseudo-resistor: four pfet_01v8 1/4, gates biased from replicas, wells on driven nodes; 0.60 to 0.85 Tohm over the corners |
-| gt_prb | design/gt_prb.spice | gate biases of the pseudo-resistors: replica pfet_01v8 300/4 at ~10 pA made from IBIAS, rising with temperature |
-| gt_fs | design/gt_fs.spice | fast-settle T-switch: two pfet_01v8_lvt 6/0.35 in one well on the middle node, NMOS clamp of the middle node while open |
-| gt_ramp | design/gt_ramp.spice | the switches' gate: falls at once when FS rises, rises at ~6.5 mV/us (IBIAS-derived current into 4 pF) when FS falls |
-| gt_div | design/gt_div.spice | res_high_po divider 7:18 with a power-down switch |
+| gt_prb | design/gt_prb.spice | gate biases of the pseudo-resistors: replica pfet_01v8 300/4 at ~10 pA made from IBIAS, rising with temperature, one on VREF and one on each channel's OUT; the switches' clamp gate kc from a 1 nA NMOS diode on VREF |
+| gt_fs | design/gt_fs.spice | fast-settle T-switch: two pfet_01v8_lvt 6/0.35 in one well on the middle node; once open, the middle node joins (through MG, on the ramp) a clamp to VREF that carries at most ~1 nA |
+| gt_ramp | design/gt_ramp.spice | the five switches' gate: falls at once when FS rises, rises at ~6.5 mV/us (IBIAS-derived current into 4 pF) when FS falls |
+| gt_div | design/gt_div.spice | res_high_po divider 7:18, 7.2 MOhm (0.25 uA), with a power-down switch |
 | gt_buf | design/gt_buf.spice | PMOS-input five-transistor reference follower |
-| gt_bias | design/gt_bias.spice | self-cascode NMOS mirrors from IBIAS, IBIAS blocked in power-down |
-| gt_chan | design/gt_chan.spice | one channel: Cin, Cf, Cg, Cc, two gt_pr, two gt_fs, gt_ota |
-| gulltail | design/gulltail.spice | the macro: gt_bias, gt_prb, gt_ramp, gt_div, MID filter, gt_buf, gt_chan |
+| gt_bias | design/gt_bias.spice | self-cascode NMOS mirrors from IBIAS, one OTA output a channel, IBIAS blocked in power-down |
+| gt_chan | design/gt_chan.spice | one channel: Cin, Cf, Cg, Cc, two gt_pr, two gt_fs, gt_ota, an output limiter |
+| gulltail | design/gulltail.spice | the macro: gt_bias, gt_prb, gt_ramp, gt_div, MID filter, gt_buf, two gt_chan |
 | gt_seq | rtl/gt_seq.sv | FS = 1 while PD and for 16 CLK32 rising edges after PD falls; READY 16 edges later, after the ramp |
 
 ### Design choices
 
 Each with its run in `doc/failures.md` and the review table `doc/design_review.rst`:
-- **Soft release from IBIAS.** One gate ramp (`gt_ramp`) drives all three switches, charged by a
+- **Soft release from IBIAS.** One gate ramp (`gt_ramp`) drives all five switches, charged by a
   current made from IBIAS (`gt_bias` output IB_FS), ~280 us in all, so the noise frozen at release
   is band-limited; gt_seq raises READY 16 CLK32 periods after FS, once the ramp has ended.
 - **Pseudo-resistor with a maximum.** `gt_pr` has gate inputs (`ga`, `gb`) and well inputs
@@ -64,6 +68,13 @@ Each with its run in `doc/failures.md` and the review table `doc/design_review.r
   channel) for the booster loop's own margin, and its second-stage gate (`o1`) as a probe pin.
 - **T-switch.** Both devices of `gt_fs` sit in one well on the middle node, 6 um wide for the
   settle-mode phase margin, the gigaohm side on an inner diffusion strip.
+- **A railed channel leaves the reference alone.** Once a switch has let go, its middle node
+  joins, through a device on the ramp, a clamp to VREF that carries at most ~1 nA (its gate is a
+  replica at 1 nA, `kc`). An output limiter in each channel keeps a railed OUT ~0.45 V under VDD,
+  where the switch's output-side device stays off. A channel held at a rail moves VREF, and the
+  other channel's output with it, by under 0.3 mV (overload bench, row ref_overload), and is back
+  at VREF within 0.1 ms of a 10 ms overload's end (13.7 ms after a negative one at ff_hot_low;
+  `make recovery-long`).
 
 ## Results
 
@@ -79,47 +90,51 @@ crossings, the model's parameters and the estimates.
 
 | row | limit | least | greatest | source, bench |
 |---|---|---|---|---|
-| gain_low (dB) | >= 39.5 | 39.76 (tt sample) | 39.82 (tt sample) | extracted, ac |
-| gain_high (dB) | <= 40.5 | 39.96 (tt sample) | 40.05 (tt sample) | extracted, ac |
-| thd (dB) | <= -54 | -65.3 (ss_cold) | -62.2 (ff_hot) | extracted, thd |
+| gain_low (dB) | >= 39.5 | 39.75 (ss_cold) | 39.82 (tt sample) | extracted, ac |
+| gain_high (dB) | <= 40.5 | 39.95 (ff_hot_low) | 40.05 (tt sample) | extracted, ac |
+| thd (dB) | <= -54 | -64.7 (tt) | -58.3 (ff_hot_low) | extracted, thd |
 | noise (uVrms) | <= 10 | 4.69 (ss_cold) | 4.98 (ff_hot_low) | extracted, noise |
-| psrr, worst of VDD and VSS pins on OUT and OUT - VREF (dB) | >= 60 | 78.1 (tt sample) | 103.9 (tt sample) | extracted, psrr |
-| settle (mV) | <= 10 | 0.04 (tt sample) | 2.33 (tt sample) | extracted, function |
-| i_active (uA), tt, with gt_seq's gates | <= 20 | 10.67 | | extracted core and gates, supply |
-| i_powerdown (nA), ff_hot, every block and gt_seq's gates, CLK32 running | <= 100 | | 25.4 | extracted core and gates, supply |
+| psrr, worst of VDD and VSS pins on OUT and OUT - VREF (dB) | >= 60 | 80.0 (tt sample) | 109.9 (ff_hot) | extracted, psrr |
+| settle (mV) | <= 10 | 0.11 (ff_hot_low) | 2.89 (tt sample) | extracted, function |
+| i_active (uA), tt, both channels and gt_seq's gates | <= 20 | 17.49 | | extracted core and gates, supply |
+| i_powerdown (nA), ff_hot, every block and gt_seq's gates, CLK32 running | <= 100 | | 27.4 | extracted core and gates, supply |
 | function_tt / function (dB) | 39.5 to 40.5 | 39.93 (ss_cold) | 39.95 (ff_hot) | extracted, function |
-| pm_run / pm_settle / pm_ref (deg) | >= 45 | 90.6 / 54.3 (ss_cold) / 90.0 | 90.6 / 68.7 / 90.9 | extracted, loop |
-| inputs_at_ref (mV) | <= 10 | 0.004 (ff_hot) | 0.015 (ss_cold) | extracted, ac |
+| pm_run / pm_settle / pm_ref (deg) | >= 45 | 90.6 / 54.5 (ss_cold) / 91.5 | 90.6 / 68.8 / 92.6 | extracted, loop |
+| inputs_at_ref (mV) | <= 10 | 0.003 (ff_hot) | 0.016 (ss_cold) | extracted, ac |
 | model_gain (dB) | <= 0.2 | 0.003 (ff_hot_low) | 0.013 (tt) | model against extracted, model |
 | seq_bench, seq_reset | 0 | 0, 0 | | RTL, seq (581,083 checks) |
 | flow_drc | 0 | 0 | | gate netlist, flow |
 | flow_setup / hold, slow (ns) | >= 0 | 15256.7 / 0.837 | | gate netlist and SPEF, flow |
 | flow_setup / hold, fast (ns) | >= 0 | 15258.0 / 0.188 | | gate netlist and SPEF, flow |
-| sor_100k (stretch, dB) | >= 35 | 50.7 (ff_hot_low) | 53.3 (ff_hot) | extracted, psrr |
-| dynamic_range (stretch, dB) | >= 55 | 59.5 (ff_hot_low) | 61.3 (ff_hot) | model, model |
-| cmrr_50 (project, dB) | >= 70 | 81.4 (tt sample) | 113.6 (tt sample) | extracted, psrr |
-| out_offset (project, mV) | <= 20 | 0.03 (tt sample) | 2.44 (tt sample) | extracted, ac |
-| pm_boost (project, deg) | >= 45 | 83.3 (ff_hot) | 87.2 (ss_cold) | extracted, loop |
+| sor_100k (stretch, dB) | >= 35 | 48.7 (tt sample) | 52.2 (tt sample) | extracted, psrr |
+| dynamic_range (stretch, dB) | >= 55 | 58.0 (ff_hot_low) | 61.1 (ff_hot) | model, model |
+| cmrr_50 (project, dB) | >= 70 | 80.7 (tt sample) | 137.4 (ff_hot) | extracted, psrr |
+| out_offset (project, mV) | <= 20 | 0.010 (tt) | 1.97 (tt sample) | extracted, ac |
+| pm_boost (project, deg) | >= 45 | 83.1 (ff_hot) | 87.2 (ss_cold) | extracted, loop |
 | pr_tau (project, s) | <= 1 | 0.121 (ff_hot) | 0.170 (ss_cold) | schematic, prres |
 | model_a0 (project, dB) | 39.5 to 40.5 | 39.95 (ff_hot_low) | 40.03 (tt) | model, model |
-| frozen_noise (project, mVrms, estimate) | <= 2.0 | 2.15 (ss_cold) | 2.55 (ff_hot): **missed** | extracted, noise |
+| frozen_noise (project, mVrms, estimate) | <= 2.0 | 0.84 (ss_cold) | 1.05 (ff_hot) | extracted, noise |
+| crosstalk_1k (project, dB) | >= 80 | 123.6 (tt sample) | 146.3 (ss_cold) | extracted, ac |
+| ref_overload (project, mV) | <= 1 | 0.13 (ss_cold) | 0.25 (ff_hot) | extracted, overload |
 | a0 of the core alone (dB), signoff/gt_ota.toml | >= 80 | 101.3 (ff_hot_low) | 105.8 (ff_hot) | extracted, ota_a0 |
 
+Each figure is the worse channel's; the benches print each channel's beside it. The two channels'
+gains at 1 kHz differ by at most 0.024 dB over the tt samples (ac bench, gain_match_1k_db).
+
 `signoff run signoff/gt_ota.toml`: SIGNOFF PASS (DRC zero in KLayout and Magic, LVS match, 8909
-um^2, the a0 row, the layout fault caught). `signoff run signoff/gulltail.toml`: SIGNOFF OPEN. The
-one row that fails, frozen_noise, is in `signoff/pending` with its analysis and three releases
-tried. It is an estimate from .noise (ngspice has no periodic noise analysis and its devices are
-silent in transient). Its limit lies under the kT/C floor of the two 20 pF inputs. The other
-pending item, gj_rpr (the offset gain at 70 C), is a project row with four recorded attempts.
-The four planted faults are caught:
+um^2, the a0 row, the layout fault caught). `signoff run signoff/gulltail.toml`: SIGNOFF PASS. The
+one pending item, gj_rpr (the offset gain at 70 C), is a project row with four recorded attempts.
+The six planted faults are caught:
 
 - Cc in the Miller position fails pm_settle: 29.8 to 32.4 deg.
 - Cf drawn 10% small moves the model's a0 to 40.87 to 40.94 dB and fails model_a0.
+- Channel 2's pseudo-resistor biased from channel 1's replica fails crosstalk_1k: 55.7 to 66.9 dB.
+- The switches' clamp put back on the ramp, at full strength, fails ref_overload: 1.6 to 89 mV.
 - A pair unit wired to the other side of the layout fails LVS.
 - gt_seq releasing FS on the 15th edge gives 22,422 failures in the seq bench.
 
-CI (`.ci/run` in a fresh clone with an empty HOME) took 7 min 52 s on 8 cores (review case R10).
-That covers the set-up, the build (the stock flow included), 104 tests, and both configurations
+CI (`.ci/run` in a fresh clone with an empty HOME) took CI_TIME on 8 cores (review case R10).
+That covers the set-up, the build (the stock flow included), TESTS tests, and both configurations
 with their faults.
 
 Outside CI, `make model-long` runs the model at each corner: THD against amplitude, the wake-up
@@ -145,6 +160,8 @@ targets:
 - `make layout` draws the OTA core (build/gds/gt_ota.gds, doc/gt_ota_layout.png).
 - `make flow` takes gt_seq through the kit's stock OpenROAD flow and writes its gates as SPICE
   for the supply bench.
+- `make bench` writes build/bench/gulltail_metered.spice, the macro's top level with a 0 V source
+  on each block's supply (benches/metered.py), for the supply bench's per-block currents.
 - `make seq` runs the logic bench and the reset test.
 - `make check-seq-cosim` runs gt_seq alone through d_cosim.
 - `make plots` rewrites the bench plots in `doc/`.
@@ -153,18 +170,24 @@ Outside CI, with results in `doc/datasheet.md`:
 
 - `make model-long`: the model at each corner, with its plots.
 - `make wake-long`: three seconds from the wake-up at ff_hot, 10 samples.
-- `make corners-mismatch`: ac, psrr and function with 10 samples at ss_cold and ff_hot_low. CI (`.ci/run`) runs the set-up, builds everything from source (`make all`), runs
-`make test`, runs `signoff run` whole on each configuration in `signoff/` and prints
-`signoff/pending`.
+- `make corners-mismatch`: ac, psrr and function with 10 samples at ss_cold and ff_hot_low.
+- `make recovery-long`: channel 1's own recovery from a 10 ms overload of either sign, two
+  seconds at each corner.
+- `make miller-compare`: the product beside a Miller-compensated copy tuned to the same
+  settle-mode phase margin (tests/cases/miller_tuned.patch), loop and psrr at each corner,
+  build/miller/compare.md.
+
+CI (`.ci/run`) runs the set-up, builds everything from source (`make all`), runs `make test`,
+runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`): it runs the benches in `benches/` at every
 corner and holds each figure to the rows of `signoff/gulltail.limits.toml`, an exact copy of the
-locked rows, which `signoff/gulltail.toml` includes (kind models: the whole macro, the OTA core
-extracted). `signoff/gt_ota.toml` (kind analog) signs off the drawn core alone: DRC, LVS,
-extraction and its open-loop gain. `signoff/long/wake.toml` holds a bench too long for CI. Only a last line of **SIGNOFF PASS** is signed
-off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its
+locked rows, which `signoff/gulltail.toml` includes (kind models: the whole two-channel macro, the
+OTA core extracted in both channels). `signoff/gt_ota.toml` (kind analog) signs off the drawn core
+alone: DRC, LVS, extraction and its open-loop gain. `signoff/long/wake.toml` holds a bench too long
+for CI. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its
 reason and best figure. Kind models does not check that the corners are present, that the blocks
 are transistors, or that a post script's figure comes from a simulation: the decks instantiate the
 transistor cells of `design/` and run at each corner that signoff sets, and each post script reads
@@ -183,8 +206,9 @@ Each works only in its own run folder and keeps nothing between runs.
 `design/` cells (one subcircuit a file), `layout/` the OTA core's drawing script, `rtl/` sequencer,
 its d_cosim wrapper, logic bench and reset test, `model/` the Verilog-A model, its fit (the command
 bench `model`) and its long runs, `flow/` the stock OpenROAD flow's script, constraints and gate
-netlist converter, `benches/` ngspice decks, their post scripts and the seq command, `gulltail/` measurements
-(THD, gain from a sine, PSRR, settling, loop margins, frozen noise, model fits) tested in `tests/` on
-`tests/cases/`, `tests/faults/` the planted faults' patches, `signoff/` configurations and pending
+netlist converter, `benches/` ngspice decks, their post scripts, the seq command, the metered top
+level's generator and the Miller comparison, `gulltail/` measurements (THD, gain from a sine, PSRR,
+settling, loop margins, frozen noise, model fits) tested in `tests/` on `tests/cases/` (with the
+Miller variant's patch), `tests/faults/` the planted faults' patches, `signoff/` configurations and pending
 list, `doc/` (datasheet, plots and their generator `doc/plots.py`, `failures.md`,
 `design_review.rst`), `Makefile`, `.ci/`.
