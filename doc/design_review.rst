@@ -102,8 +102,8 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        fault at the model bench); long records (model THD sweep, wake-up with a live input,
        noise record, long wake-up, corners with mismatch) are make targets outside CI.
      - ``.ci/run`` in a fresh clone, empty HOME
-     - 7 min 52 s on 8 cores, the stock flow and the four corners of the model included (aim:
-       30 minutes).
+     - 15 min 26 s on 8 cores for the two-channel macro, the stock flow, the four corners of the
+       model, the overload bench and six faults included (aim: 30 minutes).
    * - R11
      - Noise frozen at release.
      - medium

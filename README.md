@@ -133,9 +133,9 @@ The six planted faults are caught:
 - A pair unit wired to the other side of the layout fails LVS.
 - gt_seq releasing FS on the 15th edge gives 22,422 failures in the seq bench.
 
-CI (`.ci/run` in a fresh clone with an empty HOME) took CI_TIME on 8 cores (review case R10).
-That covers the set-up, the build (the stock flow included), TESTS tests, and both configurations
-with their faults.
+CI (`.ci/run` in a fresh clone with an empty HOME) took 15 min 26 s on 8 cores (review case
+R10). That covers the set-up, the build (the stock flow included), 133 tests, and both
+configurations with their faults.
 
 Outside CI, `make model-long` runs the model at each corner: THD against amplitude, the wake-up
 with a 5 mVpp input present, and a 64 s noise record. With the input present, OUT's offset is
