@@ -162,8 +162,9 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - ac bench out_offset (project row, 10 samples); 3 mV in series with the OTA input at ff_hot
        (scratch copy, once); wake_long (3 s from the wake-up at ff_hot, 10 samples, outside CI)
      - out_offset <= 1.97 mV at tt samples, <= 1.96 at ss_cold and 1.5 to 6.25 mV at ff_hot_low
-       samples (<= 20); MID - RAW < 0.1 mV. 3 mV in series (one-channel circuit, not run again):
-       OUT - VREF 9.7 mV at ff_hot, THD -57.4 dB. wake_long (two channels, extracted OTA core,
+       samples (<= 20); MID - RAW < 0.1 mV. 3 mV in series with each OTA's input (scratch copy,
+       once): OUT - VREF 9.6 mV at ff_hot, THD -61.2 dB (the one-channel circuit: 9.7 mV,
+       -57.4 dB). wake_long (two channels, extracted OTA core,
        step capped through the release) ends within 0.04 mV of the operating point in all 20
        channels of the 10 samples; the worst channel -6.11 mV at the operating point and after
        3 s.
@@ -187,7 +188,7 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - Cascoded, balanced first stage; bounded pseudo-resistor.
      - thd bench at four corners; with 3 mV in series at ff_hot (once)
      - -58.3 dB at ff_hot_low (the output limiter's knee is 0.51 V above VREF at 1.62 V; 4.3 dB of
-       margin); -57.4 dB at ff_hot with 3 mV in series (one-channel circuit, not run again).
+       margin); -61.2 dB at ff_hot with 3 mV in series with each OTA's input (scratch copy, once).
    * - V6
      - The booster loops have no margin of their own on any bench.
      - medium

@@ -433,9 +433,8 @@ gt_seq's gates with CLK32 running.
 
 The OTA's offset sits on INN; the junctions on INN conduct to VREF, so at DC a current flows
 through the pseudo-resistor and OUTn - VREF is the offset times (1 + G_j R_PR). At 27 C that
-factor is ~1.0; at 70 C it was 3.2 in the one-channel circuit before the two-channel change (3 mV
-in series with the OTA's input gave 9.7 mV at OUT at ff_hot, and THD -57.4 dB; a scratch copy of
-the ac and thd benches, not run again since). Over the samples, OUTn - VREF at the operating
+factor is ~1.0; at 70 C it is 3.2 (3 mV in series with each OTA's input gives 9.6 mV at OUT at
+ff_hot, and THD -61.2 dB; a scratch copy of the ac and thd benches, once, extracted OTA core). Over the samples, OUTn - VREF at the operating
 point reaches 1.97 mV at tt and 6.25 mV at ff_hot_low (*corners-mismatch*). A three-second run
 from the wake-up at ff_hot (*wake-long*, 10 samples, both channels, extracted OTA core, the step
 capped at 5 us through the release) ends within 0.04 mV of the operating point in every channel
