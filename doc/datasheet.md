@@ -176,8 +176,8 @@ pseudo-resistor bias replica on its own OUT (gb1, gb2), and its own output limit
 
 | figure | conditions | least | greatest | source, run |
 |---|---|---|---|---|
-| crosstalk at 1 kHz, input-referred (dB, project row >= 80) | one channel driven, the other's electrodes quiet through their 10 kOhm; VDD and VSS each fed through 10 Ohm; the worse direction | 123.6 (tt sample) | 146.3 (ss_cold) | extracted, CI ac |
-| gain match at 1 kHz, channel 1 - channel 2 (dB) | | -0.024 (tt sample) | +0.024 (tt sample) | extracted, CI ac |
+| crosstalk at 1 kHz, input-referred (dB, project row >= 80) | one channel driven, the other's electrodes quiet through their 10 kOhm; VDD and VSS each fed through 10 Ohm; the worse direction | 115.5 (ff_hot_low sample) | 151.1 (ss_cold sample) | extracted, CI ac; corners-mismatch |
+| gain match at 1 kHz, channel 1 - channel 2 (dB) | | -0.039 (ff_hot_low sample) | +0.040 (ff_hot_low sample) | extracted, CI ac; corners-mismatch |
 | VREF shift, channel 1 held at a rail for 10 ms (mV, project row <= 1) | 20 mV differential step of either sign on channel 1 | 0.13 (ss_cold) | 0.25 (ff_hot) | extracted, CI overload |
 | channel 2's OUT2 - VREF meanwhile (mV) | channel 2 quiet, amplifying | 0.13 (ss_cold) | 0.30 (ff_hot) | extracted, CI overload |
 | VREF's largest excursion at a 1.2 V lead-on step (mV) | ELP1 from 0.3 to 1.5 V | 342 (ss_cold) | 481 (ff_hot_low) | extracted, CI overload |
