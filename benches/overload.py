@@ -6,8 +6,8 @@ deck). The steps are found on the record's own electrode voltages, not on the de
 - out1_pos_v, out1_neg_v: OUT1's least (positive hold) and greatest (negative hold) level from
   0.1 ms into each hold until just before its return; out1_rail_pos_ms, out1_rail_neg_ms: how
   long in each hold OUT1 stood 0.5 V or more beyond VREF on the side of its step (railed);
-- out1_pre_neg_v, vref_pre_drift_mv: OUT1 just before the negative step (the positive hold can
-  leave channel 1 at the low rail), and VREF there less VREF just before the positive step;
+- out1_pre_neg_v, vref_pre_drift_mv: OUT1 just before the negative step (whether the positive
+  hold left channel 1 away from VREF), and VREF there less VREF just before the positive step;
 - vref_leadon_mv: VREF's largest excursion from its value just before the lead-on step;
 - ch2_recovery_ms: from the lead-on step until OUT2 - VREF is back within 1 mV (10 uV at its
   input) of its value before the step, and stays there to the end of the record; ch2_end_mv is
