@@ -14,6 +14,9 @@ all:
 # own VPI module (ivlng.vpi) from ngspice's library folder at run time, so the
 # .vvp names no VPI module: compiling with `-m ivlng` fails, because iverilog
 # itself loads the module and cannot resolve the shim's symbols.
+# gt_seq instantiates the kit's clock gate (sky130_fd_sc_hd__dlclkp_1): Icarus
+# takes its functional model from the kit under $(PDK_ROOT), as library files
+# (only the cells used are elaborated).
 #
 #   make rtl              build/rtl/gt_seq_cosim.vvp
 #   make check-seq-cosim  ngspice bench benches/seq_cosim_check.sp on it
@@ -27,22 +30,34 @@ RTL_DIR  := build/rtl
 RTL_SRC  := rtl/gt_seq.sv rtl/gt_seq_cosim.sv
 RTL_TOP  := gt_seq_cosim
 RTL_VVP  := $(RTL_DIR)/$(RTL_TOP).vvp
+KIT_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_VLIB := $(KIT_V)/primitives.v $(KIT_V)/sky130_fd_sc_hd.v
 
 .PHONY: rtl check-seq-cosim seq
 all: rtl
 rtl: $(RTL_VVP)
 
 $(RTL_VVP): $(RTL_SRC) | $(RTL_DIR)
-	$(IVERILOG) -g2012 -Wall -s $(RTL_TOP) -o $@ $(RTL_SRC)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(IVERILOG) -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s $(RTL_TOP) -o $@ $(RTL_SRC) $(addprefix -l ,$(KIT_VLIB))
 
 $(RTL_DIR):
 	mkdir -p $@
 
 # The deck reaches the .vvp through $ROOT (read from the environment by
 # ngspice's control language); it prints seq_ok = 1 when every check passed.
+# The counts (localparams N_*) are read from rtl/gt_seq.sv and reach the deck as
+# control-language variables n_fs .. n_fade (ngspice -D).
+SEQ_COUNTS := N_FS N_RDY N_RS N_BST N_FADE
+seq_count   = $(shell sed -n 's/^ *localparam int $(1) *= *\([0-9][0-9]*\);.*/\1/p' rtl/gt_seq.sv)
+SEQ_DEFS   := $(foreach c,$(SEQ_COUNTS),$(shell echo $(c) | tr A-Z a-z)=$(call seq_count,$(c)))
+
 check-seq-cosim: $(RTL_VVP)
-	ROOT='$(ROOT)' $(NGSPICE) -b benches/seq_cosim_check.sp > $(RTL_DIR)/seq_cosim_check.log 2>&1
-	@grep -E '^(fs_fall_us|fs_after_us|ready_after_us|seq_ok) = ' $(RTL_DIR)/seq_cosim_check.log
+	@for d in $(SEQ_DEFS); do \
+	  case $$d in *=[0-9]*) ;; *) echo "no count $$d in rtl/gt_seq.sv" >&2; exit 1;; esac; done
+	ROOT='$(ROOT)' $(NGSPICE) $(addprefix -D ,$(SEQ_DEFS)) -b benches/seq_cosim_check.sp \
+	  > $(RTL_DIR)/seq_cosim_check.log 2>&1
+	@grep -E '^(fs_after_us|ready_after_us|fs2_after_us|bst_us|ready_fr_after_us|rs_after_ovr_us|rs_us|rs_bst_us|ready_rs_after_us|ch2_still|ok[123]|seq_ok) = ' $(RTL_DIR)/seq_cosim_check.log
 	@grep -q '^seq_ok = 1' $(RTL_DIR)/seq_cosim_check.log
 
 seq: | $(RTL_DIR)

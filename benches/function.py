@@ -1,6 +1,7 @@
 """Post script of the function bench: the wake-up and the amplification of the whole two-channel
 circuit, from function.dat (written by the deck). Each channel's figures carry the suffix _ch1 or
-_ch2; settle_err_mv is the larger of the two, gain_db the channel's farther from 40 dB."""
+_ch2; settle_err_mv is the larger of the two, gain_db the channel's farther from 40 dB. ready_ms is
+the later READY's rise after enable; a READY that rose after the burst began, or never, fails."""
 import os
 from pathlib import Path
 
@@ -8,15 +9,15 @@ import numpy as np
 
 from gulltail import settle, sine, wavefile
 
-T_END = 6.1e-3
-F_BURST, T_BURST = 1e3, 4.1e-3
+T_END = 9.1e-3
+F_BURST, T_BURST = 1e3, 7.1e-3
 LOGIC = 0.9  # mid-supply threshold of the 1.8 V logic
 GAIN_CENTRE = 40.0
 CHANNELS = ("1", "2")
 
 
 def main():
-    columns = ["time", "vref", "fs", "pd"] + [f"{c}{ch}" for ch in CHANNELS for c in ("vout", "vin", "inn", "inp")]
+    columns = ["time", "vref", "fs", "pd"] + [f"{c}{ch}" for ch in CHANNELS for c in ("vout", "vin", "inn", "inp", "rdy")]
     data = wavefile.read(Path(os.environ["SIGNOFF_DIR"]) / "function.dat", columns=columns, until=T_END)
     t = data["time"]
     t_enable = settle.edge_time(t, data["pd"], LOGIC, rising=False)
@@ -25,6 +26,10 @@ def main():
         raise SystemExit(f"function: FS fell at {t_release * 1e6:.1f} us, enable at {t_enable * 1e6:.1f} us")
     before = t_release - 1e-6
     print(f"t_release_us = {(t_release - t_enable) * 1e6:.2f}")
+    t_ready = max(settle.edge_time(t, data[f"rdy{ch}"], LOGIC, rising=True) for ch in CHANNELS)
+    if not t_ready < T_BURST:
+        raise SystemExit(f"function: READY rose at {t_ready * 1e3:.3f} ms, after the burst began")
+    print(f"ready_ms = {(t_ready - t_enable) * 1e3:.3f}")
     errs, gains = [], []
     for ch in CHANNELS:
         vout = data[f"vout{ch}"]

@@ -6,12 +6,15 @@ from pathlib import Path
 
 from gulltail import loop, wavefile
 
-# loop: {channel suffix: files}; the reference loop is shared by both channels
+# loop: {channel suffix: files}; the reference loop is shared by both channels; rr is each
+# channel's restore follower
 RUNS = {"run": {"_ch1": ["loop_run_ch1.dat"], "_ch2": ["loop_run_ch2.dat"]},
         "settle": {"_ch1": ["loop_settle_ch1.dat"], "_ch2": ["loop_settle_ch2.dat"]},
         "ref": {"": ["loop_ref_light.dat", "loop_ref_heavy.dat"]},
         "boost": {"_ch1": ["loop_boost_run_ch1.dat", "loop_boost_settle_ch1.dat"],
-                  "_ch2": ["loop_boost_run_ch2.dat", "loop_boost_settle_ch2.dat"]}}
+                  "_ch2": ["loop_boost_run_ch2.dat", "loop_boost_settle_ch2.dat"]},
+        "rr": {"_ch1": ["loop_rr_run_ch1.dat", "loop_rr_settle_ch1.dat"],
+               "_ch2": ["loop_rr_run_ch2.dat", "loop_rr_settle_ch2.dat"]}}
 
 
 def margins(folder, files):

@@ -7,9 +7,11 @@
 *    10 kOhm);
 *  - each channel's output-side booster loop of gt_ota (cn -> booster -> cascode gate -> cn),
 *    injected between cnn and the booster's input cnbn, in run and in settle mode;
-*  - the reference follower gt_buf, injected between its out and fb: run mode (switches open, no
-*    input network on VREF), and fast-settle mode, both channels' INP networks (Cin + Cg through
-*    the switch and the electrode's 10 kOhm) on VREF.
+*  - the reference follower gt_buf, injected between its out and fb, in run and fast-settle mode
+*    (the INP networks are on the restore followers in both);
+*  - each channel's restore follower (gt_ovr), injected between rrn and its inverting input rrfn:
+*    run mode (its switch open) and fast-settle mode, its channel's INP network (Cin + Cg through
+*    the switch and the electrode's 10 kOhm) on rrn.
 * The injection sources not in use carry no ac and close their loops. The macro is wired as in
 * gulltail.spice, with the loops opened at the injection sources. benches/loop.py (post) takes the
 * least phase margin over every unity crossing and prints the gain margins, each channel's and
@@ -35,16 +37,25 @@ Rpd pds pd 1k
 Vfs fss 0 0
 Rfs fss fs 1k
 * gulltail, opened
-XBIAS vdd 0 ibias pd ib_ota1 ib_ota2 ib_buf ib_fs ib_pr gt_bias
+XBIAS vdd 0 ibias pd ib_ota1 ib_ota2 ib_buf ib_fs ib_pr ib_ovr1 ib_ovr2 ib_bst1 ib_bst2 gt_bias
 XPRB vdd 0 ib_pr vref oa1 oa2 ga gb1 gb2 kc gt_prb
-XRAMP vdd 0 fs ib_fs fsg gt_ramp
-XDIV vdd 0 pd raw gt_div
+XRAMP vdd 0 fs rss rss ib_fs fsg fsg1 fsg2 gt_ramp
+XDIV vdd 0 pd raw th tl gt_div
 XPRM mid raw ga ga raw raw 0 gt_pr
 XFSM mid raw raw fsg kc 0 gt_fs
 XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd 0 mid vfb vref ib_buf pd gt_buf
-XCH1 vdd 0 elp1 eln1 oa1 fb1 cn1 cnb1 vref ib_ota1 fsg kc ga gb1 pd gt_chan
-XCH2 vdd 0 elp2 eln2 oa2 fb2 cn2 cnb2 vref ib_ota2 fsg kc ga gb2 pd gt_chan
+XCH1 vdd 0 elp1 eln1 oa1 fb1 cn1 cnb1 vref rr1 ib_ota1 fsg1 kc ga gb1 gxa1 gxb1 pd gt_chan
+XOVR1 vdd 0 oa1 vref raw th tl ib_ovr1 pd rr1 rrf1 ovr1 gt_ovr
+XBST1 vdd 0 ib_bst1 vref oa1 rss pd gxa1 gxb1 gt_bst
+XCH2 vdd 0 elp2 eln2 oa2 fb2 cn2 cnb2 vref rr2 ib_ota2 fsg2 kc ga gb2 gxa2 gxb2 pd gt_chan
+XOVR2 vdd 0 oa2 vref raw th tl ib_ovr2 pd rr2 rrf2 ovr2 gt_ovr
+XBST2 vdd 0 ib_bst2 vref oa2 rss pd gxa2 gxb2 gt_bst
+* gt_seq's restore and boost outputs low (no restore), through 1 kOhm; the window outputs' wire
+Vrs rs 0 0
+Rrs rs rss 1k
+Covr1 ovr1 0 20f
+Covr2 ovr2 0 20f
 Cw_vref vref 0 30f
 XCL1 oa1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 oa2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
@@ -58,10 +69,15 @@ Vc1 cnb1 cn1 0 ac 0
 Ic1 0 cnb1 0 ac 0
 Vc2 cnb2 cn2 0 ac 0
 Ic2 0 cnb2 0 ac 0
+* restore follower loop breaks: v(rrfn) - v(rrn) = vrn; irn into rrfn
+Vr1 rrf1 rr1 0 ac 0
+Ir1 0 rrf1 0 ac 0
+Vr2 rrf2 rr2 0 ac 0
+Ir2 0 rrf2 0 ac 0
 * reference loop break: v(vfb) - v(vref) = vb; ib into vfb
 Vb vfb vref 0 ac 0
 Ib 0 vfb 0 ac 0
-.nodeset v(mid)={0.389*vdd} v(vref)={0.389*vdd}
+.nodeset v(mid)={0.389*vdd} v(vref)={0.389*vdd} v(rr1)={0.389*vdd} v(rr2)={0.389*vdd}
 .nodeset v(xch1.inn)={0.389*vdd} v(xch1.inp)={0.389*vdd} v(oa1)={0.389*vdd}
 .nodeset v(xch1.xota.cs)={0.389*vdd+0.5} v(xch1.xota.x1)={0.389*vdd+0.3} v(xch1.xota.x2)={0.389*vdd+0.3} v(xch1.xota.vc)={0.389*vdd-0.1}
 .nodeset v(xch1.xota.d1)=0.46 v(xch1.o1)=0.46 v(cn1)=0.35 v(xch1.xota.c1)=0.35 v(xch1.xota.g5l)=1.0 v(xch1.xota.g5r)=1.0
@@ -143,6 +159,31 @@ let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_ref_light.dat t_re t_im
 alter ib ac = 0
+* restore followers, run mode
+alter vr1 ac = 1
+ac dec 40 10 100meg
+let tv = -v(rr1)/v(rrf1)
+alter vr1 ac = 0
+alter ir1 ac = 1
+ac dec 40 10 100meg
+let ti = i(vr1)/(1 - i(vr1))
+let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_rr_run_ch1.dat t_re t_im
+alter ir1 ac = 0
+alter vr2 ac = 1
+ac dec 40 10 100meg
+let tv = -v(rr2)/v(rrf2)
+alter vr2 ac = 0
+alter ir2 ac = 1
+ac dec 40 10 100meg
+let ti = i(vr2)/(1 - i(vr2))
+let t = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_rr_run_ch2.dat t_re t_im
+alter ir2 ac = 0
 * 2. settle mode: switches closed
 alter vfs dc = $vddval
 op
@@ -153,7 +194,7 @@ alter va1 ac = 0
 alter ia1 ac = 1
 ac dec 40 10 100meg
 let ti = i(va1)/(1 - i(va1))
-let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+let t = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_settle_ch1.dat t_re t_im
@@ -165,7 +206,7 @@ alter va2 ac = 0
 alter ia2 ac = 1
 ac dec 40 10 100meg
 let ti = i(va2)/(1 - i(va2))
-let t = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
+let t = (ac17.tv*ti - 1)/(ac17.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_settle_ch2.dat t_re t_im
@@ -177,7 +218,7 @@ alter vc1 ac = 0
 alter ic1 ac = 1
 ac dec 40 10 100meg
 let ti = i(vc1)/(1 - i(vc1))
-let t = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
+let t = (ac19.tv*ti - 1)/(ac19.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_boost_settle_ch1.dat t_re t_im
@@ -189,12 +230,12 @@ alter vc2 ac = 0
 alter ic2 ac = 1
 ac dec 40 10 100meg
 let ti = i(vc2)/(1 - i(vc2))
-let t = (ac17.tv*ti - 1)/(ac17.tv + ti + 2)
+let t = (ac21.tv*ti - 1)/(ac21.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_boost_settle_ch2.dat t_re t_im
 alter ic2 ac = 0
-* reference loop, fast-settle mode: both channels' INP networks on VREF
+* reference loop, fast-settle mode
 alter vb ac = 1
 ac dec 40 10 100meg
 let tv = -v(vref)/v(vfb)
@@ -202,10 +243,35 @@ alter vb ac = 0
 alter ib ac = 1
 ac dec 40 10 100meg
 let ti = i(vb)/(1 - i(vb))
-let t = (ac19.tv*ti - 1)/(ac19.tv + ti + 2)
+let t = (ac23.tv*ti - 1)/(ac23.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop_ref_heavy.dat t_re t_im
 alter ib ac = 0
+* restore followers, settle mode
+alter vr1 ac = 1
+ac dec 40 10 100meg
+let tv = -v(rr1)/v(rrf1)
+alter vr1 ac = 0
+alter ir1 ac = 1
+ac dec 40 10 100meg
+let ti = i(vr1)/(1 - i(vr1))
+let t = (ac25.tv*ti - 1)/(ac25.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_rr_settle_ch1.dat t_re t_im
+alter ir1 ac = 0
+alter vr2 ac = 1
+ac dec 40 10 100meg
+let tv = -v(rr2)/v(rrf2)
+alter vr2 ac = 0
+alter ir2 ac = 1
+ac dec 40 10 100meg
+let ti = i(vr2)/(1 - i(vr2))
+let t = (ac27.tv*ti - 1)/(ac27.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_rr_settle_ch2.dat t_re t_im
+alter ir2 ac = 0
 .endc
 .end

@@ -6,12 +6,19 @@
 #   failures = N          bench mismatches against its reference model, plus the
 #                         reset test's known outputs of the wrong value
 #   unknown_outputs = U   X or Z outputs at or after reset (reset test)
-# Exits non-zero when a compile or a run fails or a figure line is missing.
+# Exits non-zero when a compile or a run fails or a figure line is missing. gt_seq's clock gate
+# is the kit's sky130_fd_sc_hd__dlclkp_1, simulated from the kit's own Verilog model under
+# $PDK_ROOT (functional view, library files: only the cells used are elaborated).
 set -euo pipefail
 
 : "${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}"
+: "${PDK_ROOT:?PDK_ROOT must name the kit folder}"
 IVERILOG=${IVERILOG:-iverilog}
 VVP=${VVP:-vvp}
+KIT_V=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+for f in "$KIT_V/primitives.v" "$KIT_V/sky130_fd_sc_hd.v"; do
+    [ -s "$f" ] || { echo "seq: no $f" >&2; exit 1; }
+done
 
 # the one "NAME = integer" line of a log
 figure() {
@@ -27,7 +34,8 @@ figure() {
 # compile and run one top: TOP FILE
 run() {
     local top=$1 src=$2
-    "$IVERILOG" -g2012 -Wall -I rtl -s "$top" -o "$SIGNOFF_DIR/$top.vvp" "$src" rtl/gt_seq.sv \
+    "$IVERILOG" -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -I rtl -s "$top" -o "$SIGNOFF_DIR/$top.vvp" \
+        "$src" rtl/gt_seq.sv -l "$KIT_V/primitives.v" -l "$KIT_V/sky130_fd_sc_hd.v" \
         > "$SIGNOFF_DIR/$top.compile.log" 2>&1 || {
         cat "$SIGNOFF_DIR/$top.compile.log" >&2
         echo "seq: $top does not compile" >&2

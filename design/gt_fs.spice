@@ -1,5 +1,5 @@
 * gt_fs: fast-settle T-switch
-* a gigaohm node, b its driven node, c the clamp (VREF or RAW), g the gate from gt_ramp (0 = closed),
+* a gigaohm node, b its driven node, c the clamp (the channel's copy of VREF, or RAW), g the gate from gt_ramp (0 = closed),
 * k the clamp's gate from gt_prb (VREF + the Vgs of 1 nA)
 * MA and MB share one well on mid; open, MC holds mid at c through MG, so a's junction sits at ~0 V
 .subckt gt_fs a b c g k vss

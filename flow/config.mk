@@ -20,10 +20,15 @@ export FAST_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.0
 
-# small die: 24 cells in a 30 x 30 um core (37% used); the grid's met4 and met5 straps need 29 um
-export DIE_AREA      = 0 0 40 40
-export CORE_AREA     = 4.6 5.44 34.5 35.36
+# 16 flops, the clock gate and ~100 gates (~950 um^2 after synthesis) in a 60.7 x 59.8 um core
+# (rows of 2.72 um, sites of 0.46 um)
+export DIE_AREA      = 0 0 70 70
+export CORE_AREA     = 4.6 5.44 65.32 65.28
 export PLACE_DENSITY = 0.5
+
+# CTS as the flow's default, without dummy loads (a dummy's output is a net with no wire, which
+# sign-off timing would find unannotated)
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # fixed seed, two cores
 export OR_SEED   = 7

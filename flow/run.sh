@@ -3,8 +3,8 @@
 #
 #   bash flow/run.sh [OUT]   OUT defaults to $SIGNOFF_DIR/flow
 #
-# Prints route_violations and setup/hold slack (ns) at the slow and fast corners as
-# "name = number"; writes OUT/gt_seq_gates.spice (flow/gates_spice.py). Any failed step or
+# Prints route_violations, setup/hold slack (ns) at the slow and fast corners and the flops of
+# the final netlist as "name = number"; writes OUT/gt_seq_gates.spice (flow/gates_spice.py). Any failed step or
 # unparsed figure exits non-zero and prints no figure.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -65,9 +65,12 @@ openroad -no_init -no_splash -threads 1 -exit "$out/pg.tcl" > "$out/pg.log" 2>&1
 python3 "$root/flow/gates_spice.py" "$res/6_final_pg.v" "$res/6_final.v" "$res/6_final.spef" \
   "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" "$out/gt_seq_gates.spice" \
   2> "$out/gates.log" || { cat "$out/gates.log" >&2; die "gate netlist conversion failed"; }
+flops=$(sed -n 's/^flops = \([0-9][0-9]*\)$/\1/p' "$out/gates.log")
+[[ $flops =~ ^[0-9]+$ ]] || die "no flop count in $out/gates.log"
 
 echo "route_violations = $drc"
 echo "setup_slack_slow_ns = ${slack[slow.max]}"
 echo "hold_slack_slow_ns = ${slack[slow.min]}"
 echo "setup_slack_fast_ns = ${slack[fast.max]}"
 echo "hold_slack_fast_ns = ${slack[fast.min]}"
+echo "flops = $flops"

@@ -1,7 +1,7 @@
 // gt_seq benches: stimulus helpers
 //
-// Included inside a bench module that declares `int seed`, the inputs pd and clk, HALF and STEP (ns)
-// the counts checks and failures, and a task check() of the outputs.
+// Included inside a bench module that declares `int seed`, the inputs clk, pd, fr, ovr1 and ovr2,
+// HALF and STEP (ns), the counts checks and failures, and a task check() of the outputs.
 
 // nearest even picosecond, x >= 0
 function automatic real grid(input real x);
@@ -18,7 +18,7 @@ endfunction
 
 // check() 1 ps after every input change
 int nchg = 0, chg_d = 0;
-always @(pd or clk) begin
+always @(pd or clk or fr or ovr1 or ovr2) begin
     nchg++;
     chg_d <= #0.001 nchg;
 end
