@@ -31,8 +31,10 @@ def at(t, v, when):
 
 
 def window_mean(t, v, t0, t1):
+    """Time-weighted mean of v over [t0, t1] (the steps are not uniform: dense at edges)."""
     m = (t >= t0) & (t <= t1)
-    return float(np.mean(v[m]))
+    tm, vm = t[m], v[m]
+    return float(np.sum(0.5 * (vm[1:] + vm[:-1]) * np.diff(tm)) / (tm[-1] - tm[0]))
 
 
 def main():

@@ -10,14 +10,17 @@
 *   B4..B7 from 130 ms, every 47.5 ms, 2 ms each, with 6 mVpp at 100 Hz on the electrodes from
 *       125 ms: BST falls at four phases 90 degrees apart; the offset each fade leaves (frozen)
 * Gear integration: the trapezoidal rule rang on the block's logic nodes after each end of the
-* fade (nodes above VDD, nA of false supply current). After the transient, with PD and BST low (idle, the element's gates tied), operating points:
-* the boost element against the main one as OUT swings -0.3 to +0.3 V (g_off_ratio), and the
-* conductance of a probe element against its gate shift from VREF and OUT (the table from which
+* fade (nodes above VDD, nA of false supply current). After the transient, with PD and BST low
+* (idle, the element's gates at VDD), operating points: the boost element (gt_prx) against the
+* main one (gt_pr) as OUT swings -0.3 to +0.3 V (g_off_ratio), and the conductance of a probe
+* gt_prx against its gate shift from VREF and OUT, -0.5 to +0.9 V (the table from which
 * benches/boost.py reads the fade's time constant off gxa - VREF).
-* Figures (deck): g_off_ratio (largest over the swing), i_pd_na; (boost.py) tau_boost_ms,
-* fade_ms (T_f), fade_end_ms (BST falling to the ties), frozen_mv (worst of the four phases),
-* inj_mv, inj_pre_mv, i_bst_na (mean while boosting or fading), i_vref_pa (the block's current
-* from VREF, largest window mean)
+* Figures (deck): g_off_ratio (largest over the swing), i_off_max_fa, i_main_min_fa, i_pd_na;
+* (boost.py) tau_boost_ms, fade_ms (T_f), fade_end_ms (BST falling to the ties), frozen_mv (worst
+* of the four phases), inj_mv, inj_pre_mv, i_bst_na (time-weighted mean while boosting or fading),
+* i_vref_pa (the block's current from its reference pin, rr, largest window mean), q_vref_fc
+* (largest charge that pin takes at an edge), vref_kick_mv (VREF's largest move at an edge, every
+* path)
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/benches/harness.spice
 .option gmin=1e-18 itl1=2000 method=gear
@@ -61,11 +64,11 @@ XRRB vdd vss mid rr rr ib_ota2 pd gt_buf
 Rov1 vdd ib_ovr1 1k
 Rov2 vdd ib_ovr2 1k
 Rbs2 vdd ib_bst2 1k
-* ---- the channel and its boost; the boost's supply and VREF through 0 V meters
+* ---- the channel and its boost; the boost's supply and its reference (rr) through 0 V meters
 XCH vdd vss elp eln out out cn cn vref rr ib_ota1 fsg1 kc ga gb gxa gxb pd gt_chan
 Vmb vdd vddb 0
-Vmr vref vrefb 0
-XBST vddb vss ib_bst1 vrefb out bst pd gxa gxb gt_bst
+Vmr rr rrb 0
+XBST vddb vss ib_bst1 rrb out bst pd gxa gxb gt_bst
 XCL out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 * ---- probes (operating points only; their terminals on bench sources, gates on copies): a boost
 * element and a main element from pa (VREF's copy) to pb and pb2 (OUT's copies, swung by vsw); the
@@ -135,6 +138,9 @@ let gof = (abs(v(sw)) gt 0.02)*abs(i(epb))/abs(i(epb2))
 print gof
 let g_off_ratio = vecmax(gof)
 print g_off_ratio
+let i_off_max_fa = 1e15*vecmax(abs(i(epb)))
+let i_main_min_fa = 1e15*vecmin(abs(i(epb2))*(abs(v(sw)) gt 0.02) + (abs(v(sw)) le 0.02))
+print i_off_max_fa i_main_min_fa
 * ---- conductance table: the boost probe at gate shift sh from VREF and OUT, OUT 10 mV down
 alter vtab dc = 1
 alter vsw dc = -0.01

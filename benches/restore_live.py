@@ -1,7 +1,9 @@
 """Post script of the restore_live bench: channel 1's fast restore after a +50 mV step held on ELP1
 with a 5 mVpp 100 Hz input present, from restore_live.dat (written by the deck):
 - restore_live_ms: from the step until OUT1 - VREF stays within 10 mV of 100 times the input
-  (ELP1 - ELN1 less the held step) to the end of the record;
+  (ELP1 - ELN1 less the held step) to the end of the record; live_settled = 1. Where the error is
+  still outside the band at the end, restore_live_ms is the record's span after the step (a lower
+  bound), live_settled = 0 and end_err_mv the error at the end;
 - pre_err_mv: the largest |OUT1 - VREF - 100 x input| over the 5 ms before the step (how closely
   the channel tracks its input before it is disturbed);
 - restores: the RS1 pulses that the step drew; ready_ms: READY1's first rise after enable.
@@ -36,12 +38,15 @@ def figures(d):
     err = d["out1"] - d["vref"] - GAIN * (d["vin1"] - (d["vstep"] - v0))
     before = t_step - T_BEFORE
     pre = settle.max_error(t, err, 0.0, before - PRE, before)
-    live = restore.restore_time(t, err, t_step, t[-1], BAND)
+    settled = abs(err[-1]) <= BAND
+    live = restore.restore_time(t, err, t_step, t[-1], BAND) if settled else t[-1] - t_step
     rs1 = restore.rising_edges(t, d["rs1"], LOGIC)
     return {
         "ready_ms": 1e3 * (t_ready - t_enable),
         "pre_err_mv": 1e3 * pre,
         "restores": int(np.count_nonzero(rs1 > t_step)),
+        "live_settled": int(settled),
+        "end_err_mv": 1e3 * float(err[-1]),
         "restore_live_ms": 1e3 * live,
     }
 

@@ -6,12 +6,12 @@
 * power-down; the gates' and the IBIAS pin's too). gt_seq's gates
 * (the flow's final netlist, build/flow/gt_seq_gates.spice from `make flow`) sit on the macro's VDD
 * with CLK32 running throughout and fast restore on (FR = 1, the product's mode), and drive FS,
-* RSn and BSTn and read OVRn: FS falls on the 16th CLK32 edge after PD, ~787 us (fs_fall_us), the
-* boosts run ~2 ms and READY1 and READY2 rise ~6.4 ms after PD (ready_ms); no active figure unless
-* both rose before 7.0 ms. Power-down current is averaged over three whole CLK32 periods from
-* 200 us, the active current over 7.0 to 7.2 ms (amplifying, READY), the current with the boosts on
-* over 1.5 to 1.7 ms (i_boost_ua). Each figure is the VDD pin plus the IBIAS pin: i_pd_na counts the
-* analog blocks, the IBIAS pin and the gates.
+* RSn and BSTn and read OVRn: FS falls on the 16th CLK32 edge after PD, ~787 us (fs_fall_us; no
+* active figure unless it fell before 1.0 ms). Power-down current is averaged over three whole
+* CLK32 periods from 200 us, the active current over 1.0 to 1.2 ms: amplifying, with the wake's
+* boosts still on (they add their own ~2 x 30 nA, so the figure is the larger one; READY comes
+* ~6 ms later, which the gate netlist would take most of an hour to reach). Each figure is the VDD
+* pin plus the IBIAS pin: i_pd_na counts the analog blocks, the IBIAS pin and the gates.
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/build/bench/gulltail_metered.spice
 .include $ROOT/benches/harness.spice
@@ -79,8 +79,8 @@ XCL1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 .control
 set num_threads=1
-save v(ready1) v(ready2) i(vdd) i(vmi) i(vm_seq) i(v.xdut.vm_xbias) i(v.xdut.vm_xprb) i(v.xdut.vm_xramp) i(v.xdut.vm_xdiv) i(v.xdut.vm_xbuf) i(v.xdut.vm_xch1) i(v.xdut.vm_xch2) v(out1) v(out2) v(vref) v(fs) v(vhalf)
-tran 1u 7.2m 0 2u
+save i(vdd) i(vmi) i(vm_seq) i(v.xdut.vm_xbias) i(v.xdut.vm_xprb) i(v.xdut.vm_xramp) i(v.xdut.vm_xdiv) i(v.xdut.vm_xbuf) i(v.xdut.vm_xch1) i(v.xdut.vm_xch2) i(v.xdut.vm_xovr1) i(v.xdut.vm_xovr2) i(v.xdut.vm_xbst1) i(v.xdut.vm_xbst2) v(out1) v(out2) v(vref) v(fs) v(vhalf)
+tran 1u 1.2m 0 2u
 let itot = -i(vdd) + i(vmi)
 * power-down: three whole CLK32 periods, so every clock edge is counted once
 let t_pd_end = 200e-6 + 3/32768
@@ -88,18 +88,12 @@ meas tran i_pd avg itot from=200u to=$&t_pd_end
 meas tran i_ibias_pd avg i(vmi) from=200u to=$&t_pd_end
 meas tran fs_min_pd min v(fs) from=1u to=300u
 meas tran t_fs_fall when v(fs)=v(vhalf) fall=1 td=300u
-meas tran fs_max_act max v(fs) from=7.0m to=7.2m
-meas tran t_rdy1 when v(ready1)=v(vhalf) rise=1 td=300u
-meas tran t_rdy2 when v(ready2)=v(vhalf) rise=1 td=300u
-meas tran rdy_min_act min v(ready1) from=7.0m to=7.2m
-meas tran rdy2_min_act min v(ready2) from=7.0m to=7.2m
+meas tran fs_max_act max v(fs) from=1.0m to=1.2m
 let i_pd_na = 1e9*i_pd
 let i_ibias_pd_na = 1e9*i_ibias_pd
 let fs_fall_us = 1e6*t_fs_fall
-let ready_ms = 1e3*(t_rdy1 - 300e-6)
-let ready2_ms = 1e3*(t_rdy2 - 300e-6)
-let fs_ok = (fs_fall_us lt 1000) and (fs_min_pd gt 0.9*v(vhalf)[0]*2) and (fs_max_act lt 0.1*v(vhalf)[0]*2) and (rdy_min_act gt 0.9*v(vhalf)[0]*2) and (rdy2_min_act gt 0.9*v(vhalf)[0]*2)
-print i_pd_na i_ibias_pd_na fs_fall_us ready_ms ready2_ms
+let fs_ok = (fs_fall_us lt 1000) and (fs_min_pd gt 0.9*v(vhalf)[0]*2) and (fs_max_act lt 0.1*v(vhalf)[0]*2)
+print i_pd_na i_ibias_pd_na fs_fall_us
 * each block's share of the power-down current
 foreach blk xbias xprb xramp xdiv xbuf xch1 xch2 xovr1 xovr2 xbst1 xbst2
   meas tran ib_pd avg i(v.xdut.vm_$blk) from=200u to=$&t_pd_end
@@ -111,25 +105,22 @@ let i_gates_pd_na = 1e9*iseq_pd
 print i_gates_pd_na
 * the active figure only once the gates have released FS (and held it high in power-down)
 if fs_ok
-  meas tran i_bst avg itot from=1.5m to=1.7m
-  let i_boost_ua = 1e6*i_bst
-  print i_boost_ua
-  meas tran i_act avg itot from=7.0m to=7.2m
+  meas tran i_act avg itot from=1.0m to=1.2m
   let i_active_ua = 1e6*i_act
   print i_active_ua
-  meas tran i_ibias_act avg i(vmi) from=7.0m to=7.2m
+  meas tran i_ibias_act avg i(vmi) from=1.0m to=1.2m
   let i_ibias_ua = 1e6*i_ibias_act
   print i_ibias_ua
   foreach blk xbias xprb xramp xdiv xbuf xch1 xch2 xovr1 xovr2 xbst1 xbst2
-    meas tran ib_act avg i(v.xdut.vm_$blk) from=7.0m to=7.2m
+    meas tran ib_act avg i(v.xdut.vm_$blk) from=1.0m to=1.2m
     let i_{$blk}_ua = 1e6*ib_act
     print i_{$blk}_ua
   end
-  meas tran iseq_act avg i(vm_seq) from=7.0m to=7.2m
+  meas tran iseq_act avg i(vm_seq) from=1.0m to=1.2m
   let i_gates_ua = 1e6*iseq_act
   print i_gates_ua
 else
-  echo "supply: FS did not fall before 1.0 ms, was not high in power-down, or a READY was low at 7.0 ms: no active figure"
+  echo "supply: FS did not fall before 1.0 ms, or was not high in power-down: no active figure"
 end
 .endc
 .end

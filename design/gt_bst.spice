@@ -1,14 +1,15 @@
 * gt_bst: boost of the INN-OUT high-pass corner
 * Drives the gates of the boost element (gt_chan XPRX, a gt_prx). Each half has a translinear loop
-* of lvt units referred to its own reference (VREF for gxa, OUT for gxb): follower F up, diodes D1
-* and D2 down, so Vsg_E + Vsg_F = Vsg_D1 + Vsg_D2 and the element passes I_E ~ I_D^2 / I_F
-* (~30 pA a device at tt, R_boost Cf ~0.7 ms). bst falling: x, the sinks' gate, ramps down at
-* I_s/Cx, I_D falls as exp(-t/T_x) and the conductance as exp(-2t/T_x): T_f = T_x/2 ~5 ms. Once I_D
-* is ~1/20 of its start (det), act falls: the gates are tied to VDD (element off), every current
+* of lvt devices referred to its own reference (ref, the channel's copy of VREF, for gxa; OUT for
+* gxb): follower F up, diodes
+* D1 and D2 down, so Vsg_E + Vsg_F = Vsg_D1 + Vsg_D2 and the element passes I_E ~ I_D^2 / I_F
+* (~30 pA a device at tt, R_boost Cf ~1 ms). bst falling: x, the sinks' gate, ramps down at I_s/Cx,
+* I_D falls as exp(-t/T_x) and the conductance as exp(-2t/T_x): T_f = T_x/2 ~0.7 ms. Once I_D is
+* ~1/20 of its start (det), act falls: the gates are tied to VDD (element off), every current
 * stops and x is precharged to VDD for the next turn-on. pd = 1: the same, with ib blocked.
-* Ports: ib a sink (gt_bias ib_bstn, ~23 nA), vref and out the halves' references (gates only),
+* Ports: ib a sink (gt_bias ib_bstn, ~23 nA), ref and out the halves' references (gates only),
 * bst and pd 1.8 V logic, gxa and gxb to the element
-.subckt gt_bst vdd vss ib vref out bst pd gxa gxb
+.subckt gt_bst vdd vss ib ref out bst pd gxa gxb
 * ---- control: act = not(pd or (bstb and dd)), dd = det buffered: set by bst, held through the fade
 * while det is low
 XIV1 bstb bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,16 +22,20 @@ XAO5 act bstb a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XAO6 a2 dd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV3 actb act vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIV4 actb act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- bias: ib into 20 units 1/4 (~1.15 nA a unit at tt), only while act; nb to vdd otherwise
+* ---- bias: ib into 20 units 1/4 (~1.15 nA a unit at tt) while act; nb to vdd otherwise
 XPB nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSI ib actb nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN nb act vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- translinear loops, lvt 1/2 units as the element's: I_F two units (F carries I_F - I_D), D1
-* and D2 four in parallel (I_E = (0.5 x 0.21 / 4) I_D^2 / (I_F - I_D)); F narrow, its gate charge
-* small (gate on VREF); F and D1 in one well on s, D2 in its own on t: no body effect
-* INN half: reference VREF
+* ib steered, never cut: a like diode takes it while not act, so gt_bias's output (whose cascode
+* and mirror share one gate line with both OTAs' bias) does not jump when act changes
+XSD ib act nbd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPBD nbd nbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- translinear loops, lvt: I_F two units (F carries I_F - I_D), F 0.42/2 (narrow: its gate is on
+* ref), D1 and D2 four 1/2 in parallel, the sink one unit (I_D0 ~1.15 nA): I_E ~ (0.5 x 0.21 / 4)
+* I_D^2 / (I_F - I_D); F and D1 in one well on s, D2 in its own on t: no body effect
+* INN half: reference ref (rr, never VREF: the swing of s_A under F's gate would kick VREF)
 XTA sa nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFA vss vref sa sa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFA vss ref sa sa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD1A ta ta sa sa sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2A ha ha ta ta sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSA ha x ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,8 +74,9 @@ XNSD ps ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=20 mult=20 ad=0.1218 as=
 XNS1 x ps ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS2 ns1 ps ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS3 ns2 ps vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Cx 14 units (2.8 pF): T_f ~5 ms (T_f in proportion)
-XCX x vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=14 mult=14
+* Cx 2 units (0.4 pF): T_f ~0.7 ms (T_f in proportion), so the fade ends (~4 ms) before gt_seq
+* raises READY, 128 edges after BST falls
+XCX x vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=2 mult=2
 * ---- end of the fade: one sink unit on x against 0.42/64 from nb (four 0.42/16 in series): det
 * rises once I_D falls to ~1/20 of its start (the element under the main element's conductance)
 XPD1 pd1 nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -17,8 +17,9 @@ XCC oa cn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=25 mult=25
 * ---- bias: INN from the output (half A at VREF, half B at OUT), INP from VREF
 XPRN inn fb ga gb vref fb vss gt_pr
 XPRP inp vref ga ga vref vref vss gt_pr
-* boost: an lvt element across INN-OUT (gt_prx), gates at VDD but while gt_bst drives gxa, gxb
-XPRX inn fb gxa gxb vref fb vss gt_prx
+* boost: an lvt element across INN-OUT (gt_prx), gates at VDD but while gt_bst drives gxa, gxb;
+* its INN half's well on rr: a gate swing couples into the well, which VREF must not take
+XPRX inn fb gxa gxb rr fb vss gt_prx
 * both switches clamp their middle node to rr, VREF's copy from the restore follower: a closing
 * switch's edge, or a railed OUT's junction current, goes into the follower, never into VREF
 XFSN inn fb rr fsg kc vss gt_fs

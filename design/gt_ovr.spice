@@ -3,7 +3,8 @@
 * ib a ~26 nA sink from gt_bias; pd = 1 power-down (ovr = 0, rr to vss); rr the follower's output,
 * driven whenever pd = 0, rrf its inverting input (joined to rr above; the loop bench opens it);
 * ovr 1.8 V logic, 1 while OUT is outside VREF +- (th - raw)
-* Edges follow VREF: hi trips at (out - th) = (vref - raw), lo at (tl - out) = (raw - vref); each
+* Every gate that reads VREF reads vrf, its RC copy. Edges follow VREF: hi trips at
+* (out - th) = (vref - raw), lo at (tl - out) = (raw - vref); each
 * a differential difference stage, two matched pairs into one mirror, every pair tens of mV from
 * balance at its trip point. The follower never switches while awake: its start and stop would
 * kick VREF through its input devices' gates
@@ -12,6 +13,18 @@
 * L = 0.5: a tenth of the minimum device's off current at 70 C
 XIP1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIN1 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- vref's copy vrf, the only input on vref: 2.4 MOhm (six res_high_po units 0.35/400) to 4 pF
+* (20 MiM units), 10 us. A restore yanks rr by up to ~0.3 V and the follower's input devices'
+* sources with it; their gates then kick ~10 fC, which 4 pF takes (~3 mV on vrf) and the resistor
+* returns to VREF over ~10 us, so VREF sees nA for microseconds, not a step of charge
+XRV1 vref v1r vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRV2 v1r v2r vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRV3 v2r v3r vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRV4 v3r v4r vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRV5 v4r v5r vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRV6 v5r vrf vss sky130_fd_pr__res_high_po w=0.35 l=400
+XCVR vrf vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=20 mult=20
 
 * ---- bias: ib (~26 nA) into 4 PMOS units 2/8 (~6 nA a unit, near weak inversion)
 XPB0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,7 +40,7 @@ XNBS ns ns vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 * cascode gate vc = vref + the Vsg of a PMOS lvt 1/4 at one unit: follows vref over the corners;
 * 1 pF (5 units) takes the cascodes' kick, so its gate on vref sees ~uV
 XPVC vc ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFVC vss vref vc vc sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFVC vss vrf vc vc sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVC vc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5 mult=5
 
 * ---- hi edge: NMOS pairs (out, th) at 1.0 to 1.25 V and (raw, vref) at 0.63 to 0.77 V
@@ -38,7 +51,7 @@ XTB sb nn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XA1 xh out sa vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XA2 yh th sa vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XB1 bx raw sb vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XB2 by vref sb vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB2 by vrf sb vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascodes nfet_01v8 8/1 on vc: hold the (raw, vref) pair's drains whatever xh, yh do, so a flip
 * moves neither sb nor a drain of vref's device (nor raw, the pair's other gate)
 XBC1 xh vc bx vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -73,7 +86,7 @@ XFY2 yl fy vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 XTD sd nn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vref's device on xl: xl pulls harder as out falls below tl - (raw - vref)
 XD1 dy raw sd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD2 dx vref sd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XD2 dx vrf sd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDC1 yl vc dy vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDC2 xl vc dx vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLL1 yl yl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -108,8 +121,8 @@ XSW2 v2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XIB2 y2 ib v2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * followers and inputs: nfet_01v8 6/4 (24 um^2: offset), each input beside its follower
 XMA y1 rrf x1 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM1 p1 vref x1 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMB y2 vref x2 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM1 p1 vrf x1 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB y2 vrf x2 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM2 rr rrf x2 vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * shunts 2/1: sink ib1 plus the input's current, uA when needed
 XMC1 x1 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

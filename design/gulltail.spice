@@ -18,13 +18,13 @@ XFSM mid raw raw fsg kc vss gt_fs
 XCMID mid vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd vss mid vref vref ib_buf pd gt_buf
 * ---- channels: in each, OA and FB meet at OUTn, cn and its booster input at cnn; its window and
-* restore follower (rrn), its boost
+* restore follower (rrn), its boost (referred to rrn and OUTn, never to VREF)
 XCH1 vdd vss elp1 eln1 out1 out1 cn1 cn1 vref rr1 ib_ota1 fsg1 kc ga gb1 gxa1 gxb1 pd gt_chan
 XOVR1 vdd vss out1 vref raw th tl ib_ovr1 pd rr1 rr1 ovr1 gt_ovr
-XBST1 vdd vss ib_bst1 vref out1 bst1 pd gxa1 gxb1 gt_bst
+XBST1 vdd vss ib_bst1 rr1 out1 bst1 pd gxa1 gxb1 gt_bst
 XCH2 vdd vss elp2 eln2 out2 out2 cn2 cn2 vref rr2 ib_ota2 fsg2 kc ga gb2 gxa2 gxb2 pd gt_chan
 XOVR2 vdd vss out2 vref raw th tl ib_ovr2 pd rr2 rr2 ovr2 gt_ovr
-XBST2 vdd vss ib_bst2 vref out2 bst2 pd gxa2 gxb2 gt_bst
+XBST2 vdd vss ib_bst2 rr2 out2 bst2 pd gxa2 gxb2 gt_bst
 * estimated wire load: ~300 um of met2 on VREF to both channels and the ADC
 Cw_vref vref vss 30f
 .ends gulltail

@@ -44,3 +44,21 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 37 | benches (noise) | The frozen-noise estimate read 2.15 to 2.55 mVrms, over the project row's 2.0. | It added kT/Cin for each switch at the gain of 100. That holds only if the non-inverting side freezes after the inverting side has let go. Both sides open on one ramp, so each switch leaves about kT/Cf at OUT (review W1). | .noise at OUT in run mode with each switch as a resistor, at rn = rp and at ratios of 3 and 10 each way (the kit's 3-sigma ratio is at most 2): 0.84 to 1.05 mVrms. |
 | 38 | benches (wake_long) | The long wake-up run's first second proved nothing: with the step capped at 20 us, OUT ended the gate ramp about 100 mV below VREF at tt (review W2). | A step that spans a switch's turn-off leaves the wrong charge on the gigaohm node, which then decays only through R_PR Cf. | Breakpoints every 5 us to 1.5 ms from a pulse source in a loop of its own, then coarse steps. The deck voids itself if a step before 1.5 ms exceeds 5 us: OUT - VREF after the ramp is -3.5 uV at tt. |
 | 39 | comparison variant | A Miller copy with Cc alone read pm_settle 32.4 deg (25 units) and 33.1 deg (50 units) at tt. | Consistent with the right-half-plane zero gm6/Cc, which falls with Cc as the unity crossing does and so stays a fixed gm6/gm1 above it (inferred from the two runs, not analysed apart). | A nulling resistor in series with Cc, res_high_po 0.35/39 (~39 kOhm), moves the zero into the left half plane: 66.2 deg (make miller-compare). |
+| 40 | gt_ovr | The window comparator's first netlist drew no bias current (its block bench, tt): the ib node sat at VDD. | The bias diode was on an inner node, not on the ib pin. | The diode sits on ib. |
+| 41 | benches (ovr, boost) | The ovr bench's supply current alternated -200 to +400 nA from one 2 us step to the next; the boost bench's logic nodes rang above VDD after each end of a fade, with ~100 nA of false supply current. | The trapezoidal rule rings on a stiff node: 14 kOhm into 20 pF against ~50 fF on rr, and switched logic nodes at 20 us steps. | `method=gear` in both decks. |
+| 42 | gt_ovr | The first window comparator took 10.5 us to flag OUT 50 mV past an edge and tripped 8.8 mV late on a slow sweep. | An 8/2 second-stage gate on a node that swings 0.9 V, charged by ~2.4 nA. | A small second-stage device and two-unit tails: 2.8 us. |
+| 43 | gt_ovr | A comparator flip moved VREF by 1.4 mV (block bench). A latching load (ratio 1.1) still swung its node to VDD, with 43 to 52 mV of hysteresis and 27 us of response; cascodes gated on RAW kicked RAW, and the pair's other gate with it, by 1.7 mV. | The main path for slow crossings was the second stages' sinks, which shared the tails' gate line. | A bias line of its own for the second stages, the (raw, vref) pairs cascoded on a held gate, clamp diodes between the load nodes. A 1 us step of OUT still kicks VREF by 0.1 to 0.2 mV through the taps; 1 pF on each tap takes part of it. |
+| 44 | gt_ovr | Power-down current 21 nA at ff_hot from one cell. | The output inverter's pfet 0.84/0.15 passes ~20 nA off at 70 C. | L = 0.5 on every logic device of the cell: 0.74 nA. |
+| 45 | gt_ovr | The lower edge took 16 to 18 us to respond. | The folding mirrors' 8/4 gates charge from 0 V at a trip. | 4/2 mirrors: 6 to 10 us. |
+| 46 | gt_ovr | The restore follower's loop had 27.6 deg of phase margin with its switch open. | With no load its output node had no dominant pole. | 400 fF on rr: 51.9 deg open, 89 deg closed onto INP. |
+| 47 | gt_ovr | With the restore follower running only while READY was low, VREF moved -12.3 mV and OUT2 - VREF +12.2 mV at each READY rise, and +3.8 mV at each restore's start (restore bench, tt). | The class-AB follower's input device has its gate on VREF and its source on a node that follows the output: turning the follower on or off, and the output's jump, swung that source by hundreds of mV, and the gate capacitance carried the charge into VREF. | The follower runs whenever PD = 0 (117 nA a channel with the comparators), and every gate in gt_ovr that reads VREF reads vrf, VREF through 2.4 MOhm into 4 pF: the kick at a +300 mV restore fell from 4.3 to 0.6 mV. |
+| 48 | gt_chan, gt_ramp | With the follower always on, VREF still dipped 1.3 to 1.5 mV as a restore closed the switches (tt). A slower close (a 78 nA pull-down on the channel's ramp, ~80 us) cut that to 0.4 mV, but in the 40 ms restore run one restore moved VREF by 3.2 mV and left OUT2 - VREF 0.8 mV off. | The falling ramp pulls the switches' middle nodes down through the devices' overlap while MG is still on; the clamp MC, whose source VREF then is, supplied ~5 fC (charge per terminal: 5.3 fC into INP's switch). The slow close passed the INN switch slowly through resistances where the settle-mode loop has little margin: OUT1 swung from one rail to the other. | The fast close kept; both switches of a channel clamp their middle node to rr, the restore follower's output, so the close's charge and a railed OUT's junction current go into the follower. |
+| 49 | gt_seq flow | The first flow run of the new sequencer stopped at sign-off timing: "unannotated nets at slow". | The clock tree builder added a dummy load whose output net has no wire. | `-dont_use_dummy_load` in the flow's CTS arguments. |
+| 50 | benches (seq_cosim_check) | The cosim check's second transient lost the co-simulator ("mismatched XSPICE/co-simulator input counts: 5/0"). | d_cosim's Icarus runs once per ngspice process. | One transient holds the FR = 0 wake, the FR = 1 wake and a restore. |
+| 51 | Makefile | The sequencer's counts read from the RTL did not reach the cosim deck. | Environment variables read in ngspice's `let` were lowercased and not found. | The counts pass as `ngspice -D n_bst=...`. |
+| 52 | gt_bst | The first boost drove a third gt_pr (pfet_01v8 1/4): at ss_cold its INN half's gate had to sit below VSS (tau ~5 ms instead of 0.2 to 1.5); the OUT half's gate clamped near 0 V when OUT swung below VREF, and the fade left ~100 mV at two of four phases of a 100 Hz input, every corner; the end of the fade tied the gates to VREF and OUT through switches, 4 to 8 fC into VREF (2.4 to 3.4 mV) and -2.6 to -3.1 mV at OUT. | A pfet_01v8 1/4 passes the boost's ~40 pA a device only at Vsg 0.61 V (tt) to 0.68 V (ss_cold). | A boost element of pfet_01v8_lvt devices (gt_prx), see below. |
+| 53 | gt_bias, gt_bst | "could not find a valid modelname" for nfet and pfet 0.42/32 and longer. | The kit's bins stop at L = 20 um. | Stacks of 0.42/16 devices. |
+| 54 | gt_bst | The first end-of-fade detector ended the fade 5 ms after BST fell, with the boost element still at 12 times the main element's conductance. | Its comparator was sized backwards (fewer sink units trip earlier). | 16 sink units: the fade ends with the element at 0.08 to 0.12 of the main. |
+| 55 | gt_bst | A slowly rising detector output drew 0.6 to 7 uA of crossover current for about 1 ms. | A slow edge into a CMOS gate. | A one-unit pull-up and a feedback device that makes the edge snap once BST is low. |
+| 56 | benches (boost) | g_off_ratio read 1.7% at tt; an earlier version also read a well diode's current. | The probe's INN-side junction, forward-biased by 10 mV, was in the reading. | Each probe reads where it meets its own copy of OUT, the OUT-side wells on separate copies. |
+| 57 | benches (boost) | The frozen offset's fit was off by -100 mV. | The fit regressed on vin, which carries the held step. | Fit on a sine and cosine basis. |
