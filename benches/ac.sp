@@ -36,7 +36,7 @@ Vfs fss 0 0
 Rfs fss fs 1k
 * gt_seq's outputs in run mode: no restore, no boost
 .include $ROOT/benches/runmode.spice
-Xdut vdd vss elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2 gulltail
+Xdut vdd vss elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2 gulltail
 * the ADC's sampling capacitors: 2 pF MiM each, returned to the macro's VSS
 XCL1 out1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 out2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10

@@ -2,8 +2,9 @@
 * (Icarus through d_cosim), fast restore on (FR = 1, the product's mode). PD is high from 0 to
 * 100 us, so the INP and INN nodes start at their power-down values (OUT1, OUT2, VREF and the
 * restore nodes at VSS, the switches closed), not at VREF; CLK32 runs from t = 0. After PD falls,
-* gt_seq holds FS for 16 CLK32 rising edges (457 to 488 us), releases it with both boosts on, and
-* raises READY1 and READY2 once the boosts have faded (~6.4 ms after enable). From 7.1 ms to the end
+* gt_seq holds FS for 16 CLK32 rising edges (457 to 488 us), releases it, and raises READY1 and
+* READY2 192 edges later (~6.4 ms after enable: with FR = 1 it counts the boost's 64 edges and 128
+* more, though the macro has no boost yet). From 7.1 ms to the end
 * at 9.1 ms a 1 kHz burst drives both channels: 2 mVpp on channel 1, 1 mVpp in antiphase on
 * channel 2, so that outputs swapped between the channels fail the gain by 6 dB.
 * benches/function.py (post) prints settle_err_mv, the largest |OUTn - VREF| of both channels from
@@ -31,7 +32,7 @@ Vfr frs 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out1) v(out2) v(vref) v(fs) v(pd) v(ep1) v(en1) v(ep2) v(en2) v(xdut.xch1.inn) v(xdut.xch1.inp) v(xdut.xch2.inn) v(xdut.xch2.inp) v(xdut.fsg) v(ready1) v(ready2) v(bst1) v(clk)
+save v(out1) v(out2) v(vref) v(fs) v(pd) v(ep1) v(en1) v(ep2) v(en2) v(xdut.xch1.inn) v(xdut.xch1.inp) v(xdut.xch2.inn) v(xdut.xch2.inp) v(xdut.fsg) v(ready1) v(ready2) v(clk)
 * step capped at 5 us: the switches' release and the boosts' fade lie inside the settle window
 tran 1u 9.1m 0 5u
 let vout1 = v(out1)
@@ -48,8 +49,7 @@ let inp2 = v(xdut.xch2.inp)
 let fsg = v(xdut.fsg)
 let rdy1 = v(ready1)
 let rdy2 = v(ready2)
-let bst1 = v(bst1)
 let clk32 = v(clk)
-wrdata function.dat vout1 vout2 vref fs pd vin1 vin2 inn1 inp1 inn2 inp2 fsg rdy1 rdy2 bst1 clk32
+wrdata function.dat vout1 vout2 vref fs pd vin1 vin2 inn1 inp1 inn2 inp2 fsg rdy1 rdy2 clk32
 .endc
 .end

@@ -37,7 +37,7 @@ Rpd pds pd 1k
 Vfs fss 0 0
 Rfs fss fs 1k
 * gulltail, opened
-XBIAS vdd 0 ibias pd ib_ota1 ib_ota2 ib_buf ib_fs ib_pr ib_ovr1 ib_ovr2 ib_bst1 ib_bst2 gt_bias
+XBIAS vdd 0 ibias pd ib_ota1 ib_ota2 ib_buf ib_fs ib_pr ib_ovr1 ib_ovr2 gt_bias
 XPRB vdd 0 ib_pr vref oa1 oa2 ga gb1 gb2 kc gt_prb
 XRAMP vdd 0 fs rss rss ib_fs fsg fsg1 fsg2 gt_ramp
 XDIV vdd 0 pd raw th tl gt_div
@@ -45,13 +45,11 @@ XPRM mid raw ga ga raw raw 0 gt_pr
 XFSM mid raw raw fsg kc 0 gt_fs
 XCMID mid 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=50 mult=50
 XBUF vdd 0 mid vfb vref ib_buf pd gt_buf
-XCH1 vdd 0 elp1 eln1 oa1 fb1 cn1 cnb1 vref rr1 ib_ota1 fsg1 kc ga gb1 gxa1 gxb1 pd gt_chan
+XCH1 vdd 0 elp1 eln1 oa1 fb1 cn1 cnb1 vref rr1 ib_ota1 fsg1 kc ga gb1 pd gt_chan
 XOVR1 vdd 0 oa1 vref raw th tl ib_ovr1 pd rr1 rrf1 ovr1 gt_ovr
-XBST1 vdd 0 ib_bst1 rr1 oa1 rss pd gxa1 gxb1 gt_bst
-XCH2 vdd 0 elp2 eln2 oa2 fb2 cn2 cnb2 vref rr2 ib_ota2 fsg2 kc ga gb2 gxa2 gxb2 pd gt_chan
+XCH2 vdd 0 elp2 eln2 oa2 fb2 cn2 cnb2 vref rr2 ib_ota2 fsg2 kc ga gb2 pd gt_chan
 XOVR2 vdd 0 oa2 vref raw th tl ib_ovr2 pd rr2 rrf2 ovr2 gt_ovr
-XBST2 vdd 0 ib_bst2 rr2 oa2 rss pd gxa2 gxb2 gt_bst
-* gt_seq's restore and boost outputs low (no restore), through 1 kOhm; the window outputs' wire
+* gt_seq's restore outputs low (no restore), through 1 kOhm; the window outputs' wire
 Vrs rs 0 0
 Rrs rs rss 1k
 Covr1 ovr1 0 20f

@@ -9,3 +9,5 @@
 .nodeset v(xdut.xch2.xota.cs)={0.389*vdd+0.5} v(xdut.xch2.xota.x1)={0.389*vdd+0.3} v(xdut.xch2.xota.x2)={0.389*vdd+0.3} v(xdut.xch2.xota.vc)={0.389*vdd-0.1}
 .nodeset v(xdut.xch2.xota.d1)=0.46 v(xdut.xch2.o1)=0.46 v(xdut.cn2)=0.35 v(xdut.xch2.xota.c1)=0.35 v(xdut.xch2.xota.g5l)=1.0 v(xdut.xch2.xota.g5r)=1.0
 .nodeset v(xdut.rr1)={0.389*vdd} v(xdut.rr2)={0.389*vdd}
+* the restore followers' input copy of VREF
+.nodeset v(xdut.xovr1.vrf)={0.389*vdd} v(xdut.xovr2.vrf)={0.389*vdd}

@@ -33,12 +33,10 @@ Vrs rss 0 pwl(0 0 7.85m 0 7.85002m {vdd} 8.094m {vdd} 8.09402m 0 8.75m 0 8.75002
 + 8.99402m 0 9.65m 0 9.65002m {vdd} 9.894m {vdd} 9.89402m 0)
 Rrs rss rs1 1k
 * ---- the blocks around gt_ovr, as in the macro (unused bias outputs return to vdd)
-XBIAS vdd 0 ibias pd ibo1 ibo2 ib_buf ib_fs ib_pr ib_ovr1 ibv2 ibb1 ibb2 gt_bias
+XBIAS vdd 0 ibias pd ibo1 ibo2 ib_buf ib_fs ib_pr ib_ovr1 ibv2 gt_bias
 Vibo1 vdd ibo1 0
 Vibo2 vdd ibo2 0
 Vibv2 vdd ibv2 0
-Vibb1 vdd ibb1 0
-Vibb2 vdd ibb2 0
 XPRB vdd 0 ib_pr vref out out ga gb1 gb2 kc gt_prb
 XRAMP vdd 0 fs rs1 0 ib_fs g gc1 gc2 gt_ramp
 XDIV vdd 0 pd raw th tl gt_div

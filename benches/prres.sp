@@ -12,7 +12,7 @@
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Xref vsup ibias mcu_ibias
-XB vdd 0 ibias 0 ib_ota1 ib_ota2 ib_buf ib_fs ib_pr ib_ovr1 ib_ovr2 ib_bst1 ib_bst2 gt_bias
+XB vdd 0 ibias 0 ib_ota1 ib_ota2 ib_buf ib_fs ib_pr ib_ovr1 ib_ovr2 gt_bias
 * channel 2's replica on its own OUT2, at VREF
 Vout2 out2 0 {0.389*vdd}
 XPB vdd 0 ib_pr vref out out2 ga gb gb2 kc gt_prb

@@ -28,7 +28,7 @@ Vfs fss vss pwl(0 {vdd} 580u {vdd} 580.02u 0)
 Rfs fss fs 1k
 * gt_seq's outputs with no restore
 .include $ROOT/benches/runmode.spice
-Xdut vdd vss elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2 gulltail
+Xdut vdd vss elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2 gulltail
 XCL1 out1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 out2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 * breakpoints every 5 us to 13 ms (650 periods of 20 us) and from 0.999 s to 1.011 s (600 periods)

@@ -28,7 +28,7 @@ Vfr frs 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out1) v(out2) v(vref) v(ep1) v(en1) v(pd) v(rs1) v(rs2) v(bst1) v(ready1) v(ready2) v(ovr1) v(xdut.rr1) v(xdut.xch1.inp) v(xdut.xch1.inn)
+save v(out1) v(out2) v(vref) v(ep1) v(en1) v(pd) v(rs1) v(rs2) v(bst1s) v(ready1) v(ready2) v(ovr1) v(xdut.rr1) v(xdut.xch1.inp) v(xdut.xch1.inn)
 tran 1u 40m 0 5u
 let out1 = v(out1)
 let out2 = v(out2)
@@ -37,7 +37,7 @@ let vin1 = v(ep1) - v(en1)
 let pd = v(pd)
 let rs1 = v(rs1)
 let rs2 = v(rs2)
-let bst1 = v(bst1)
+let bst1 = v(bst1s)
 let rdy1 = v(ready1)
 let rdy2 = v(ready2)
 let ovr1 = v(ovr1)

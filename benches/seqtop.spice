@@ -23,8 +23,9 @@ Adac [d_rdy2 d_rdy1 d_bst2 d_bst1 d_rs2 d_rs1 d_fs] [rdy2s rdy1s bst2s bst1s rs2
 Rfs fss fs 1k
 Rrs1 rs1s rs1 1k
 Rrs2 rs2s rs2 1k
-Rbst1 bst1s bst1 1k
-Rbst2 bst2s bst2 1k
+* BST1, BST2 (the boost's, which the macro does not have yet): a wire each
+Cbst1 bst1s 0 5f
+Cbst2 bst2s 0 5f
 Rrdy1 rdy1s ready1 1k
 Rrdy2 rdy2s ready2 1k
 * READY's wire to the MCU; the window outputs' wire to the synchronisers
@@ -32,7 +33,6 @@ Crdy1 ready1 0 5f
 Crdy2 ready2 0 5f
 Covr1 ovr1 0 20f
 Covr2 ovr2 0 20f
-Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2
-+ gulltail
+Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2 gulltail
 XCL1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10

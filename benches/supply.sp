@@ -5,13 +5,12 @@
 * through a 0 V source, so each block's current is printed (i_<block>_ua active, i_<block>_pd_na in
 * power-down; the gates' and the IBIAS pin's too). gt_seq's gates
 * (the flow's final netlist, build/flow/gt_seq_gates.spice from `make flow`) sit on the macro's VDD
-* with CLK32 running throughout and fast restore on (FR = 1, the product's mode), and drive FS,
-* RSn and BSTn and read OVRn: FS falls on the 16th CLK32 edge after PD, ~787 us (fs_fall_us; no
+* with CLK32 running throughout and fast restore on (FR = 1, the product's mode), and drive FS and
+* RSn and read OVRn (BSTn, for a boost the macro does not have yet, drive a wire): FS falls on the 16th CLK32 edge after PD, ~787 us (fs_fall_us; no
 * active figure unless it fell before 1.0 ms). Power-down current is averaged over three whole
-* CLK32 periods from 200 us, the active current over 1.0 to 1.2 ms: amplifying, with the wake's
-* boosts still on (they add their own ~2 x 30 nA, so the figure is the larger one; READY comes
-* ~6 ms later, which the gate netlist would take most of an hour to reach). Each figure is the VDD
-* pin plus the IBIAS pin: i_pd_na counts the analog blocks, the IBIAS pin and the gates.
+* CLK32 periods from 200 us, the active current over 1.0 to 1.2 ms: amplifying, the switches open
+* (READY comes ~6 ms later, which the gate netlist would take most of an hour to reach). Each figure
+* is the VDD pin plus the IBIAS pin: i_pd_na counts the analog blocks, the IBIAS pin and the gates.
 .include $ROOT/design/gt_chan.spice
 .include $ROOT/build/bench/gulltail_metered.spice
 .include $ROOT/benches/harness.spice
@@ -66,10 +65,13 @@ Rclk clks clk 1k
 * FR from the MCU, through 1 kOhm
 Vfr frs 0 {vdd}
 Rfr frs fr 1k
-Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2 gulltail_metered
+Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2 gulltail_metered
 * sequencer gates on the macro's VDD (through an ammeter); FS from their own output buffer
 Vm_seq vdd vdd_seq 0
 Xseq vdd_seq 0 clk pd fr ovr1 ovr2 fs rs1 rs2 bst1 bst2 ready1 ready2 gt_seq_gates
+* BST1, BST2: a wire each
+Cbst1 bst1 0 5f
+Cbst2 bst2 0 5f
 * READY1, READY2: a short wire each to the MCU
 Cready1 ready1 0 10f
 Cready2 ready2 0 10f
@@ -79,7 +81,7 @@ XCL1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 .control
 set num_threads=1
-save i(vdd) i(vmi) i(vm_seq) i(v.xdut.vm_xbias) i(v.xdut.vm_xprb) i(v.xdut.vm_xramp) i(v.xdut.vm_xdiv) i(v.xdut.vm_xbuf) i(v.xdut.vm_xch1) i(v.xdut.vm_xch2) i(v.xdut.vm_xovr1) i(v.xdut.vm_xovr2) i(v.xdut.vm_xbst1) i(v.xdut.vm_xbst2) v(out1) v(out2) v(vref) v(fs) v(vhalf)
+save i(vdd) i(vmi) i(vm_seq) i(v.xdut.vm_xbias) i(v.xdut.vm_xprb) i(v.xdut.vm_xramp) i(v.xdut.vm_xdiv) i(v.xdut.vm_xbuf) i(v.xdut.vm_xch1) i(v.xdut.vm_xch2) i(v.xdut.vm_xovr1) i(v.xdut.vm_xovr2) v(out1) v(out2) v(vref) v(fs) v(vhalf)
 tran 1u 1.2m 0 2u
 let itot = -i(vdd) + i(vmi)
 * power-down: three whole CLK32 periods, so every clock edge is counted once
@@ -95,7 +97,7 @@ let fs_fall_us = 1e6*t_fs_fall
 let fs_ok = (fs_fall_us lt 1000) and (fs_min_pd gt 0.9*v(vhalf)[0]*2) and (fs_max_act lt 0.1*v(vhalf)[0]*2)
 print i_pd_na i_ibias_pd_na fs_fall_us
 * each block's share of the power-down current
-foreach blk xbias xprb xramp xdiv xbuf xch1 xch2 xovr1 xovr2 xbst1 xbst2
+foreach blk xbias xprb xramp xdiv xbuf xch1 xch2 xovr1 xovr2
   meas tran ib_pd avg i(v.xdut.vm_$blk) from=200u to=$&t_pd_end
   let i_{$blk}_pd_na = 1e9*ib_pd
   print i_{$blk}_pd_na
@@ -111,7 +113,7 @@ if fs_ok
   meas tran i_ibias_act avg i(vmi) from=1.0m to=1.2m
   let i_ibias_ua = 1e6*i_ibias_act
   print i_ibias_ua
-  foreach blk xbias xprb xramp xdiv xbuf xch1 xch2 xovr1 xovr2 xbst1 xbst2
+  foreach blk xbias xprb xramp xdiv xbuf xch1 xch2 xovr1 xovr2
     meas tran ib_act avg i(v.xdut.vm_$blk) from=1.0m to=1.2m
     let i_{$blk}_ua = 1e6*ib_act
     print i_{$blk}_ua

@@ -26,7 +26,7 @@ Vfs fss 0 0
 Rfs fss fs 1k
 * gt_seq's outputs in run mode: no restore, no boost
 .include $ROOT/benches/runmode.spice
-Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2 gulltail
+Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2 gulltail
 XCL1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 .include $ROOT/benches/opstart.spice

@@ -38,7 +38,7 @@ Vfs fss 0 pwl(0 {vdd} 580u {vdd} 580.02u 0)
 Rfs fss fs 1k
 * gt_seq's outputs with no restore
 .include $ROOT/benches/runmode.spice
-Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2 gulltail
+Xdut vdd 0 elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2 gulltail
 XCL1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 XCL2 out2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=10 mult=10
 * breakpoints every 5 us to 1.5 ms: 75 periods of 20 us, each 5 us rise, high, fall, low

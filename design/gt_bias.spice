@@ -1,7 +1,7 @@
 * gt_bias: current references
 * IBIAS (1 uA from the MCU) into a self-cascode NMOS diode; each output a cascoded sink on the
 * same gate (no self-biased loop); pd = 1 blocks IBIAS and pulls the gate to vss
-.subckt gt_bias vdd vss ibias pd ib_ota1 ib_ota2 ib_buf ib_fs ib_pr ib_ovr1 ib_ovr2 ib_bst1 ib_bst2
+.subckt gt_bias vdd vss ibias pd ib_ota1 ib_ota2 ib_buf ib_fs ib_pr ib_ovr1 ib_ovr2
 * pdb = not pd
 XPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -27,8 +27,8 @@ XMC4 ib_fs g s4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.
 * ib_pr: as ib_fs, ~105 nA
 XMN5 s5 g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC5 ib_pr g s5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* ib_ovr1, ib_ovr2, ib_bst1, ib_bst2: 1:38, ~26 nA each, the window comparators' and the boosts'
-* units: bottom two 0.42/16 in series (W/L 0.013; the kit bins stop at L = 20), top 0.42/1 keeps
+* ib_ovr1, ib_ovr2: 1:38, ~23 nA each, the window comparators' and restore followers' units:
+* bottom two 0.42/16 in series (W/L 0.013; the kit bins stop at L = 20), top 0.42/1 keeps
 * the 32x self-cascode ratio
 XMN6A s6a g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN6B s6 g s6a vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,14 +36,8 @@ XMC6 ib_ovr1 g s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 XMN7A s7a g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN7B s7 g s7a vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC7 ib_ovr2 g s7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN8A s8a g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN8B s8 g s8a vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC8 ib_bst1 g s8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN9A s9a g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN9B s9 g s9a vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC9 ib_bst2 g s9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * power-down: g to vss
 XPD1 g pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire load: the gate line g across the nine mirrors, ~150 um of met1
-Cw_g g vss 22f
+* estimated wire load: the gate line g across the seven mirrors, ~130 um of met1
+Cw_g g vss 20f
 .ends gt_bias

@@ -2,9 +2,9 @@
 * oa OTA output, fb feedback side (joined at OUT above; the loop bench injects between them);
 * cn, cnb the compensation node and its booster's input (joined above; the loop bench injects
 * between them); fsg switch gate (0 = closed), kc the switches' clamp gate; ga, gb pseudo-resistor
-* gate biases (gb this channel's own); rr the INP switch's driven end (VREF's copy from the restore
-* follower); gxa, gxb the boost element's gates (INN half, OUT half)
-.subckt gt_chan vdd vss elp eln oa fb cn cnb vref rr ib fsg kc ga gb gxa gxb pd
+* gate biases (gb this channel's own); rr the INP switch's driven end and both switches' clamp
+* (VREF's copy from the restore follower)
+.subckt gt_chan vdd vss elp eln oa fb cn cnb vref rr ib fsg kc ga gb pd
 * ---- capacitors: cap_mim_m3_1 units of 200 fF (9.85 x 9.85), gain Cin/Cf = 100 by unit count
 * Cin 100 units: kT/C and input noise at 10 kOhm source
 XCINN eln inn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=100 mult=100
@@ -17,9 +17,6 @@ XCC oa cn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=25 mult=25
 * ---- bias: INN from the output (half A at VREF, half B at OUT), INP from VREF
 XPRN inn fb ga gb vref fb vss gt_pr
 XPRP inp vref ga ga vref vref vss gt_pr
-* boost: an lvt element across INN-OUT (gt_prx), gates at VDD but while gt_bst drives gxa, gxb;
-* its INN half's well on rr: a gate swing couples into the well, which VREF must not take
-XPRX inn fb gxa gxb rr fb vss gt_prx
 * both switches clamp their middle node to rr, VREF's copy from the restore follower: a closing
 * switch's edge, or a railed OUT's junction current, goes into the follower, never into VREF
 XFSN inn fb rr fsg kc vss gt_fs

@@ -3,7 +3,8 @@ Gull-Tail review table
 
 Every case raised in the design reviews of Gull-Tail: the review of the plan (R1 to R11), its
 second reading (S1, S2), the review of the first whole circuit (V1 to V10), the review of the drawn
-core, the model and the sequencer (W1 to W3) and the review of the two-channel change (X1 to X3),
+core, the model and the sequencer (W1 to W3), the review of the two-channel change (X1 to X3) and
+the review of the two-channel macro and the plan for fast restore and channel 2 off (Y1 to Y8),
 with its severity,
 the fix as built (or the reason for none), the test or run that shows it, and the result. Unless a
 line says otherwise, a result comes from ``signoff run signoff/gulltail.toml`` (CI) on four
@@ -299,3 +300,88 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        sky130_fd_pr__model__parasitic__diode_pd2nw as a subcircuit, and every deck loads it.
      - every bench (the diodes are in gt_pr, gt_prb and gt_fs)
      - No change.
+   * - Y1
+     - A held electrode step kills the channel for seconds: with OUT at the limiter the loop is
+       open, INP returns through R_PR (Cin + Cg), ~14 s, and INN's bounded element passes
+       picoamperes (review runs: 3.2 to 7.9 s and longer, +-50 and +300 mV on ELP1).
+     - high
+     - Fast restore (FR = 1): gt_ovr's window comparator on each OUT (VREF +- 4/18 VDD); gt_seq
+       synchronises OVR and, on two successive CLK32 edges outside the window, holds RSn for 8
+       edges: channel n's two switches close (INN to OUT, INP to rrn, the restore follower's
+       copy of VREF), then release on the channel's own ramp; BSTn and a count follow before
+       READYn. FR = 0 keeps the wake as before and never restores.
+     - restore bench, row restore_ms (project), every corner: steps of +50, -50 and +300 mV held
+       on ELP1 in one run, whole macro with gt_seq acting
+     - 0.12 to 0.16 ms at tt (<= 2), one restore a step; channel 2 never restores and its READY
+       never falls. CI figures for every corner: README. Extracted OTA core.
+   * - Y2
+     - A restore onto VREF moves VREF: INP gives back (Cin + Cg) times its excursion (6 pC for
+       300 mV), and gt_buf's ~150 kOhm turns it into millivolts on both channels.
+     - high
+     - INP's switch returns INP to rrn, driven by a class-AB follower in gt_ovr whose inputs read
+       vrf, VREF through 2.4 MOhm into 4 pF; the follower runs whenever PD = 0 (switched by
+       READY it kicked VREF by 12 mV at each turn-off: doc/failures.md, 47); both switches of a
+       channel clamp their middle node to rrn, not VREF (the close's edge took 5 fC from VREF:
+       48). Fault restore_on_vref returns INP's switch to VREF.
+     - restore bench, row restore_ref (project), every corner; ovr bench, row rr_offset (10
+       samples at tt); loop bench, row pm_rr; fault restore_on_vref
+     - VREF and OUT2 - VREF move by at most 0.33 mV at tt (<= 1) through three restores of
+       channel 1, the largest at the +300 mV step's close. The follower sits 0.57 mV from VREF
+       at tt (rr_err_mv; <= 5 over the samples), settles INP within 10 mV in 71 to 78 us, and has
+       59 deg of phase margin (switch open and closed, both channels). Extracted OTA core.
+   * - Y3
+     - The sequencer's flops against the power-down row: ~23 flops counted naively, up to 133 nA
+       by the kit's Liberty leakage.
+     - medium
+     - One shared counter; the count's two top bits are the synchronisers of a channel out of
+       READY; 16 flops (11 dfrtp_1, 5 dfstp_1) and the kit's clock gate dlclkp_1 on PD.
+     - supply bench, row i_powerdown (gates as the flow's netlist, CLK32 running); seq bench;
+       flow bench
+     - The gates draw 1.29 nA at tt in power-down (supply bench) and 13.1 nA in a run of the gates
+       alone at ff_hot (outside CI); the Liberty sums 724 nA for all cells at ff, 100 C (302 for
+       the flops), pessimistic as before. CI figures: README. Channel 2's power-down (PD2) needs
+       a 17th flop: pending (pd2_wake).
+   * - Y4
+     - A release with a signal present freezes the input's value and re-triggers the restore in
+       a chain.
+     - high
+     - Not fixed. A boost after each release (an element across INN-OUT driven for BSTn's 64
+       edges, then fading before READY) was built three times and taken out: a third gt_pr (its
+       gates had to go below VSS at ss_cold; the fade left ~100 mV); an lvt element (gt_prx)
+       with a 4.6 ms fade (103 to 154 mV left, the fade 26 ms long, past READY); the same with
+       the fade inside the count (restore_false 3 at tt). Cause, by analysis and the runs: a
+       pseudo-resistor passes at most ~N Vt G, while Cf needs Cf A omega ~38 pA to follow 300 mV
+       at 100 Hz, so the element slew-limits through the very part of the fade where the signal
+       freezes; a linear element of gigaohms is what would meet the rows. Held hard off (gates
+       at VDD), the lvt element also left the operating point unsolvable at ss_cold (doc/failures.md,
+       58 to 61). gt_seq keeps BSTn and its counts for the next attempt.
+     - restore_false and restore_live benches, rows restore_false and restore_live (project),
+       every corner
+     - Unmet, pending; figures in README and signoff/pending. Extracted OTA core.
+   * - Y5
+     - With channel 2 off, closed switches would put ELP2 onto VREF.
+     - high
+     - Not built yet: channel 2 off (PD2) is a later step. gt_seq keeps a waiting channel's
+       state, but needs a 17th flop for PD2's release.
+     - pending: i_one_channel, pd2_wake
+     - Not run.
+   * - Y6
+     - The drawn capacitor array's budget leaves CMRR unbounded.
+     - medium
+     - Not built yet: the MiM capacitors stay schematic.
+     - pending: gt_cap
+     - Not run. cmrr_50 stands at 91.5 dB at tt on the schematic capacitors.
+   * - Y7
+     - Window edges built on the divider's taps drift from VREF after a VDD step.
+     - low
+     - Each edge compares two differences, (OUT - th) against (VREF - RAW) and (tl - OUT) against
+       (RAW - VREF), so the edges are VREF +- (th - RAW), wherever VREF lags.
+     - ovr bench, row ovr_edge (project; 10 samples at tt), every corner
+     - Edges 404.8 and -405.5 mV at tt against +-400 (error 5.5 mV, <= 30), 6 mVpp never trips
+       (95.8 mV to spare). No run steps VDD: pending (ovr_vdd_step).
+   * - Y8
+     - The ADC's sampling kick is unstated.
+     - medium
+     - Not built yet.
+     - pending: adc_kick
+     - Not run.

@@ -4,12 +4,16 @@ Gull-Tail is a power-gated ECG/EMG amplifier macro for a SKY130 wearable microco
 channels that share one reference, each with two electrodes in (each through 10 kOhm) and 40 dB
 of AC-coupled differential gain from 20 Hz to 2 kHz into the 2 pF sampling capacitor of the MCU's
 ADC, around a buffered 0.7 V reference common to both, from 1.62 to 1.98 V and 0 to 70 C, at
-17.5 uA active (both channels) and 27 nA in power-down (sequencer gates included). Its OTA uses
+17.8 uA active (both channels, fast restore on) and a few nA to tens of nA in power-down
+(sequencer gates included). Its OTA uses
 indirect compensation: the compensation capacitor returns from the output to the low-impedance
 cascode source node (`cn`) of the first stage's NMOS load, not to the second-stage gate, so supply
 ripple is not coupled onto the output the way a Miller capacitor couples it. A wake-up sequencer
 (SystemVerilog) holds fast-settle switches across the gigaohm bias elements while the circuit
-wakes, then lets them go slowly. A Verilog-A model (`model/gt_amp.va`), fitted afresh at each
+wakes, then lets them go slowly; with fast restore on (FR = 1) it also watches each output through
+a window comparator and, when an electrode step rails a channel, closes that channel's switches
+for 244 us (a restore), so the channel is back in a fraction of a millisecond instead of seconds,
+and the other channel never notices. A Verilog-A model (`model/gt_amp.va`), fitted afresh at each
 corner from runs of one channel of the transistor circuit, stands in for a channel in system
 simulations.
 
@@ -25,16 +29,19 @@ blocks are simulated from their schematics with junction areas and estimated wir
 ELN -[10k]-||Cin 20p-+------------------------------------------ INN --|-\
                      +-- Cf 200f ----------+                             |  >- gt_ota -- OA --+-- OUTn
                      +-- gt_pr (ga | gb) --+-- FB (OUT side)       INP --|+/      cn --||Cc--+   2 pF (ADC)
-                     +-- gt_fs (T) --------+
+                     +-- gt_fs (T) --------+ (clamp to RRn)
 ELP -[10k]-||Cin 20p-+------------------------------------------ INP
                      +-- Cg 200f -- VSS
                      +-- gt_pr (ga | ga) ---------- VREF
-                     +-- gt_fs (T) ---------------- VREF
+                     +-- gt_fs (T) ---------------- RRn (restore follower in gt_ovr)
              shared by both channels
 VDD -gt_div- RAW -[gt_pr || gt_fs]- MID =Cmid 10p -gt_buf (PMOS-input 5T follower)- VREF (to the ADC too)
-IBIAS 1 uA -gt_bias- IB_OTA1 0.5u, IB_OTA2 0.5u, IB_BUF 0.5u, IB_FS 0.1u -gt_ramp- switch gate FSG
+IBIAS 1 uA -gt_bias- IB_OTA1 0.5u, IB_OTA2 0.5u, IB_BUF 0.5u, IB_FS 0.1u -gt_ramp- switch gates FSG (MID),
+                     FSG1, FSG2 (each channel's two switches: FS or RSn)
                      IB_PR 0.1u -gt_prb- ga = VREF - Vb, gb1 = OUT1 - Vb, gb2 = OUT2 - Vb, kc = VREF + Vgs(1 nA)
-CLK32, PD -gt_seq (SystemVerilog)- FS (1 = switches closed), READY          PD: every analog block (1 = off)
+                     IB_OVRn 23n -gt_ovr (a channel)- OVRn (OUTn outside VREF +- 4/18 VDD), RRn (VREF's copy)
+CLK32, PD, FR, OVR1, OVR2 -gt_seq (SystemVerilog)- FS, RS1, RS2, BST1, BST2, READY1, READY2
+                                                                  PD: every analog block (1 = off)
 ```
 
 In band `OUTn = VREF + 100 (ELPn - ELNn)` for n = 1, 2; Cin : Cf : Cg = 100 : 1 : 1 units of 200 fF.
@@ -45,20 +52,22 @@ In band `OUTn = VREF + 100 (ELPn - ELNn)` for n = 1, 2; Cin : Cf : Cg = 100 : 1 
 | gt_pr | design/gt_pr.spice | pseudo-resistor: four pfet_01v8 1/4, gates biased from replicas, wells on driven nodes; 0.60 to 0.85 Tohm over the corners |
 | gt_prb | design/gt_prb.spice | gate biases of the pseudo-resistors: replica pfet_01v8 300/4 at ~10 pA made from IBIAS, rising with temperature, one on VREF and one on each channel's OUT; the switches' clamp gate kc from a 1 nA NMOS diode on VREF |
 | gt_fs | design/gt_fs.spice | fast-settle T-switch: two pfet_01v8_lvt 6/0.35 in one well on the middle node; once open, the middle node joins (through MG, on the ramp) a clamp to VREF that carries at most ~1 nA |
-| gt_ramp | design/gt_ramp.spice | the five switches' gate: falls at once when FS rises, rises at ~6.5 mV/us (IBIAS-derived current into 4 pF) when FS falls |
-| gt_div | design/gt_div.spice | res_high_po divider 7:18, 7.2 MOhm (0.25 uA), with a power-down switch |
+| gt_ramp | design/gt_ramp.spice | three switch gates (the MID filter's on FS; each channel's on FS or RSn): each falls at once and rises at ~6.5 mV/us (IBIAS-derived current into 4 pF) when released |
+| gt_div | design/gt_div.spice | res_high_po divider 7:18, 7.2 MOhm (0.25 uA), with a power-down switch; taps th = 11/18 and tl = 3/18 VDD for the window |
+| gt_ovr | design/gt_ovr.spice | one a channel: the window comparator (OVRn = 1 while OUTn is outside VREF +- 4/18 VDD; each edge compares (OUT - th) with (VREF - RAW), so it follows VREF) and the restore follower (class AB, output rrn, inputs on VREF through 2.4 MOhm into 4 pF) |
 | gt_buf | design/gt_buf.spice | PMOS-input five-transistor reference follower |
 | gt_bias | design/gt_bias.spice | self-cascode NMOS mirrors from IBIAS, one OTA output a channel, IBIAS blocked in power-down |
-| gt_chan | design/gt_chan.spice | one channel: Cin, Cf, Cg, Cc, two gt_pr, two gt_fs, gt_ota, an output limiter |
-| gulltail | design/gulltail.spice | the macro: gt_bias, gt_prb, gt_ramp, gt_div, MID filter, gt_buf, two gt_chan |
-| gt_seq | rtl/gt_seq.sv | FS = 1 while PD and for 16 CLK32 rising edges after PD falls; READY 16 edges later, after the ramp |
+| gt_chan | design/gt_chan.spice | one channel: Cin, Cf, Cg, Cc, two gt_pr, two gt_fs (INP's returning to rrn, both clamped to rrn), gt_ota, an output limiter |
+| gulltail | design/gulltail.spice | the macro (ports `vdd vss elp1 eln1 out1 elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2`): gt_bias, gt_prb, gt_ramp, gt_div, MID filter, gt_buf, two gt_chan, two gt_ovr |
+| gt_seq | rtl/gt_seq.sv | FS = 1 while PD and for 16 CLK32 rising edges after PD falls; READYn 192 edges after FS with FR = 1 (it counts BSTn's 64 edges, for a boost the macro does not have yet, and 128 more), 16 with FR = 0; with FR = 1, a channel outside its window at two successive edges is restored (RSn 8 edges, then the same 192 before READYn); 16 flops, CLK32 gated by PD |
 
 ### Design choices
 
 Each with its run in `doc/failures.md` and the review table `doc/design_review.rst`:
-- **Soft release from IBIAS.** One gate ramp (`gt_ramp`) drives all five switches, charged by a
-  current made from IBIAS (`gt_bias` output IB_FS), ~280 us in all, so the noise frozen at release
-  is band-limited; gt_seq raises READY 16 CLK32 periods after FS, once the ramp has ended.
+- **Soft release from IBIAS.** Three gate ramps (`gt_ramp`: the MID filter's, and one a channel for
+  its two switches, so both sides of a channel open together) are charged by a current made from
+  IBIAS (`gt_bias` output IB_FS), ~280 us in all, so the noise frozen at release is band-limited;
+  gt_seq raises READY only once the ramp has ended.
 - **Pseudo-resistor with a maximum.** `gt_pr` has gate inputs (`ga`, `gb`) and well inputs
   (`wa`, `wb`, on driven nodes); `gt_prb` makes the gate biases from IBIAS (output IB_PR), with a
   current that rises with temperature so R_PR falls where junctions leak most.
@@ -74,7 +83,14 @@ Each with its run in `doc/failures.md` and the review table `doc/design_review.r
   where the switch's output-side device stays off. A channel held at a rail moves VREF, and the
   other channel's output with it, by under 0.3 mV (overload bench, row ref_overload), and is back
   at VREF within 0.1 ms of a 10 ms overload's end (13.7 ms after a negative one at ff_hot_low;
-  `make recovery-long`).
+  `make recovery-long`). The switches' clamp now returns that current to the channel's restore
+  follower, not to VREF.
+- **Fast restore that leaves the reference alone.** A restore returns INP to rrn, a copy of VREF
+  from a follower that runs whenever PD = 0 and reads VREF through an RC; a closing switch's edge
+  and a railed OUT's junction current go into that follower. gt_ovr's window edges compare two
+  differences so that they follow VREF, not the divider. With a large signal present, a release
+  freezes the input's value, and the macro has no boost yet to clear it (restore_false,
+  restore_live: pending, review Y4).
 
 ## Results
 

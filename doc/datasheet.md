@@ -3,11 +3,13 @@
 Gull-Tail is a power-gated biopotential (ECG/EMG) amplifier macro for SKY130 (sky130A, 1.8 V
 devices) with two channels that share one reference. On each channel you connect two electrodes,
 each through its 10 kOhm, and read `OUTn = VREF + 100 (ELPn - ELNn)` from 20 Hz to 2 kHz into your
-ADC's 2 pF sampling capacitor. The macro draws 17.5 uA when awake (both channels) and 27 nA in
-power-down, from 1.62 to 1.98 V and 0 to 70 C. Its OTA returns the compensation capacitor from
+ADC's 2 pF sampling capacitor. The macro draws CURRENT_TT uA when awake (both channels, fast restore on)
+and a few nA to tens of nA in power-down (the table below), from 1.62 to 1.98 V and 0 to 70 C. Its OTA returns the compensation capacitor from
 the output to the cascode node of the first stage's NMOS load (indirect compensation), not to the
 second-stage gate. A wake-up sequencer (SystemVerilog, `rtl/gt_seq.sv`) holds fast-settle switches
-across the gigaohm bias elements while the circuit wakes, then lets them go slowly. A Verilog-A
+across the gigaohm bias elements while the circuit wakes, then lets them go slowly, and with fast
+restore on it brings back, within a millisecond, a channel that an electrode step has
+railed, without touching the other channel (see "Fast restore"). A Verilog-A
 model of one channel (`model/gt_amp.va`, fitted at each corner) stands in for a channel in your
 system simulations.
 
@@ -62,11 +64,13 @@ CLK32, PD -gt_seq (SystemVerilog)- FS (1 = switches closed), READY       PD: eve
 | VREF | out | 7/18 VDD, filtered and buffered, common to both channels: 0.695 V (tt), 0.628 V (ss_cold), 0.761 V (ff_hot), 0.625 V (ff_hot_low) (CI, ac bench). You may convert OUTn - VREF. |
 | IBIAS | in | 1 uA from your reference; blocked in power-down (0.06 nA at ff_hot) |
 | PD | in | 1.8 V logic, 1 = power-down; asynchronous reset of gt_seq |
-| CLK32 | in | 32.768 kHz, 1.8 V logic; may run in power-down |
-| READY | out | 1.8 V logic (a sky130_fd_sc_hd output); 1 from the 32nd CLK32 rising edge after PD falls, once the switches of both channels have opened |
+| CLK32 | in | 32.768 kHz, 1.8 V logic; may run in power-down (gt_seq gates it off with PD) |
+| FR | in | 1.8 V logic, 1 = fast restore (the product's mode); 0 = the wake of the specification and no restore. Sampled at the wake's 15th edge and at each edge when a channel leaves its window |
+| READY1, READY2 | out | 1.8 V logic (sky130_fd_sc_hd outputs); READYn = 1 while channel n's samples are valid: from 192 edges after FS (FR = 1, ~6.3 ms after PD falls) or 16 edges after FS (FR = 0, 945 to 977 us), and again after each restore |
 
 The analog macro `gulltail` (design/gulltail.spice) has the ports `vdd vss elp1 eln1 out1 elp2
-eln2 out2 vref ibias pd fs`; gt_seq drives its `fs` and gives you READY.
+eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2`: gt_seq drives fs, rsn and bstn, reads
+ovrn, and gives you READY1 and READY2.
 
 ## Modes and wake-up timing
 
@@ -75,11 +79,15 @@ eln2 out2 vref ibias pd fs`; gt_seq drives its `fs` and gives you READY.
 - **Wake (PD falls):** FS holds the fast-settle switches of both channels and of the MID filter
   closed for 16 CLK32 rising edges (457 to 488 us, by where PD falls in the clock period): the MID
   filter, all four inputs and both OTAs (followers then) settle.
-- **Release:** FS falls; gt_ramp raises the five switches' common gate at ~6.5 mV/us (a current
+- **Release:** FS falls; gt_ramp raises the switches' gates (the MID filter's and each channel's)
+  at ~6.5 mV/us (a current
   made from IBIAS into 4 pF), so the switches open over ~280 us, ending 800 to 1000 us after PD
   fell (overload bench, ramp_end_us).
-- **Run:** READY = 1 from the 32nd edge (945 to 977 us after PD falls); OUT1 and OUT2 within 10 mV
-  of VREF from 1 ms after PD fell.
+- **Run:** with FR = 0, READY = 1 from the 32nd edge (945 to 977 us after PD falls). With FR = 1,
+  READY1 and READY2 rise 192 edges after FS (~6.3 ms after PD falls; gt_seq counts 64 edges of
+  BSTn for a boost that the macro does not have yet, and 128 more). Either way OUT1 and OUT2 are
+  within 10 mV of VREF from 1 ms after PD fell.
+- **Restore (FR = 1):** see "Fast restore".
 - PD during the wake restarts the count at once, and a PD pulse resets whatever its length (the
   RTL logic bench tries pulses from 2 ps). A stopped CLK32 holds FS and READY where they are (so
   FS = 1 and READY = 0 before the release) until it runs again.
@@ -384,32 +392,28 @@ generator, seed 7) and reads OUT - VREF over its gain, from 2 s on:
 
 ## The sequencer
 
-`rtl/gt_seq.sv` is a 4-bit edge counter and two flags (6 flops). PD is its only reset, and it
-acts asynchronously. The logic bench (`rtl/tb_gt_seq.sv`) checks it against a reference model
-written apart from it:
+`rtl/gt_seq.sv` has 16 flops (11 dfrtp_1 and 5 dfstp_1 after synthesis) and the kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1), which passes CLK32 to the flops only while PD = 0. Every output comes
+straight from a flop, so no decode can glitch a switch ramp. PD is the asynchronous reset. One
+counter of 7 bits serves the wake and the restores: its 5 low bits are flops of their
+own and its two top bits are the synchroniser flops of a channel out of READY (that channel does
+not look at OVR meanwhile). OVRn reaches the logic through two flops; a metastable first flop can
+move a restore by one edge, or miss an excursion that covers exactly two edges, but cannot start a
+restore from one sample or reach a pin within the period. The counts are localparams (N_FS 16,
+N_RDY 16, N_RS 8, N_BST 64, N_FADE 128). Channel 2's power-down (a later step) needs a 17th flop.
 
-- PD pulses from 2 ps to 7 periods, at 39 phases of the clock;
-- PD releases within 40 ns of an edge;
-- PD during the wake at every count from 0 to 35;
-- CLK32 stopped high and low at every count;
-- 1,500 random segments from a fixed seed.
-
-A release within 10 ns of a rising edge may count that edge or lose it (15 or 16 periods). The
-10 ns covers the kit's dfrtp_1 recovery and removal times: at most 4.4 ns in its Liberty at ss,
--40 C, 1.60 V.
-
-The reset test (`rtl/tb_gt_seq_reset.sv`) starts every flop at X and at random values, with CLK32
-running and stopped, and asserts PD. CI's seq bench gives 581,083 checks, failures 0 and
-unknown_outputs 0 (RTL, Icarus).
+The logic bench (`rtl/tb_gt_seq.sv`) checks the module against a reference model written apart
+from it: random and directed OVR edges anywhere in the clock period, FR changes, PD at any moment,
+a stopped clock. The reset test (`rtl/tb_gt_seq_reset.sv`) starts every flop at X and at random
+values and asserts PD. CI's seq bench: FIGURE_SEQ (RTL, Icarus). The planted fault seq_release15
+(FS released on the 15th edge) gives tens of thousands of failures.
 
 The flow (`flow/run.sh`) takes gt_seq through the kit's stock OpenROAD flow for sky130hd, with
-CORNERS = slow fast and a 5% derate. In CI it routes with no violation. The slack is 15256.7 ns
-setup and 0.837 ns hold at the slow corner, and 15258.0 ns and 0.188 ns at the fast one. Each
-corner is timed alone by OpenSTA on the final netlist and its SPEF. The design is 24 cells on a
-40 x 40 um die. PD is taken as asynchronous to CLK32, with half a period of input delay, since
-gt_seq tolerates a release anywhere in the period. The flow's final gate netlist, as the kit's
+CORNERS = slow fast and a 5% derate, on a 70 x 70 um die: FIGURE_FLOW. Each corner is timed alone
+by OpenSTA on the final netlist and its SPEF. The flow's final gate netlist, as the kit's
 standard-cell SPICE, sits in the supply bench on the macro's VDD, with CLK32 running, and drives
-FS. The power-down figure above counts its gates.
+FS, RS1 and RS2 from the macro's OVR1 and OVR2 (BST1 and BST2 drive a wire: the macro has no
+boost yet). The power-down figure counts its gates.
 
 ## Crossings the corners do not cover
 
@@ -520,14 +524,23 @@ output limiter and every shared block stay at the schematic level and are simula
   channel's INN-OUT element takes its OUT-side gate bias from a replica on its own OUT.
 - **T-switch.** Two lvt 6/0.35 in one well on the middle node; the gigaohm side is an inner
   diffusion strip. Once the ramp is ~0.6 V above VREF, after both devices have let go, an nfet
-  (MG) joins the middle node to a clamp to VREF that carries at most ~1 nA (its gate is gt_prb's
-  kc, a replica diode at 1 nA on VREF). The clamp keeps the gigaohm side's junction at ~0 V, and a
-  channel at a rail cannot push more than that into VREF.
+  (MG) joins the middle node to a clamp that carries at most ~1 nA (its gate is gt_prb's kc, a
+  replica diode at 1 nA on VREF). A channel's switches clamp to rrn, its restore follower's copy
+  of VREF (the MID filter's to RAW): the gigaohm side's junction stays at ~0 V, and neither a
+  channel at a rail nor a closing switch's edge reaches VREF.
+- **Window comparator and restore follower (gt_ovr).** Each edge is a differential difference
+  stage: two matched NMOS pairs, (OUT, th) and (RAW, VREF), into one mirror for the upper edge; a
+  PMOS pair (tl, OUT) folded onto an NMOS (RAW, VREF) pair for the lower. At the trip point each
+  pair sees tens of mV. The follower is class AB (two flipped voltage followers), so it returns
+  INP's charge at microamperes from a 13 nA quiescent current; 400 fF on rr gives its loop a
+  dominant pole with the switch open. Every gate that reads VREF reads vrf, VREF through 2.4 MOhm
+  into 4 pF, so a restore's yank of the follower does not kick VREF. 117 nA a channel.
 - **Reference.** 7/18 VDD from eighteen equal res_high_po units (7.2 MOhm, 0.25 uA), filtered by a
   pseudo-resistor and 10 pF (wells on RAW, so MID sits at RAW) and buffered by a PMOS-input
   follower that serves both channels.
 - **Current budget (tt).** Two OTAs 15.1 uA, follower 0.9 uA, IBIAS 1 uA, divider 0.25 uA, ramp
-  and pseudo-resistor biases 0.2 uA: 17.49 uA measured with gt_seq's gates (CI, supply bench).
+  and pseudo-resistor biases 0.2 uA, window comparators and restore followers 0.23 uA: CURRENT_TT
+  uA measured with gt_seq's gates (CI, supply bench, tt).
 
 ## Integration notes
 
@@ -538,12 +551,15 @@ output limiter and every shared block stay at the schematic level and are simula
   power-down current above). It may stop while awake: FS and READY then hold until it runs again.
   PD may fall at any phase of the clock. A fall within 10 ns of a rising edge may lose that edge,
   and the release then comes one period early.
-- **READY.** A standard-cell output, synchronous to CLK32. Read it through your synchroniser, and
-  do not convert before it rises. With a live electrode signal at the release, also wait for the
-  offset to recover (0.62 s to 10 mV at ss_cold; "Wake-up with the input present").
+- **READY1, READY2.** Standard-cell outputs, synchronous to CLK32. Read them through your
+  synchroniser, and drop a channel's samples while its READY is low: after the wake and during
+  each of its restores (6.1 ms from the trigger). With a large live signal at 100 Hz or below at a
+  release, also wait for the offset to recover ("Fast restore"; 0.62 s to 10 mV at ss_cold,
+  "Wake-up with the input present").
+- **FR.** Tie it to 1 for a wearable; 0 gives the wake of the specification and no restore.
 - **VREF.** You may use it as your ADC's reference input. It drives both channels' non-inverting
-  networks; the follower is stable from no load to both networks in the fast-settle mode
-  (pm_ref). Do not load it with DC current. Its VDD ripple at 1 kHz is in the psrr bench's OUT
+  pseudo-resistors and the restore followers' RC inputs; in the fast-settle mode the INP networks
+  sit on the restore followers, not on VREF (pm_ref, pm_rr). Do not load it with DC current. Its VDD ripple at 1 kHz is in the psrr bench's OUT
   reading; convert OUTn - VREF to reject it. A lead-on step on any electrode moves it for about
   0.1 ms ("Two channels on one reference").
 - **IBIAS.** 1 uA from your reference. It is blocked in power-down (0.06 nA at ff_hot).

@@ -56,9 +56,13 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 49 | gt_seq flow | The first flow run of the new sequencer stopped at sign-off timing: "unannotated nets at slow". | The clock tree builder added a dummy load whose output net has no wire. | `-dont_use_dummy_load` in the flow's CTS arguments. |
 | 50 | benches (seq_cosim_check) | The cosim check's second transient lost the co-simulator ("mismatched XSPICE/co-simulator input counts: 5/0"). | d_cosim's Icarus runs once per ngspice process. | One transient holds the FR = 0 wake, the FR = 1 wake and a restore. |
 | 51 | Makefile | The sequencer's counts read from the RTL did not reach the cosim deck. | Environment variables read in ngspice's `let` were lowercased and not found. | The counts pass as `ngspice -D n_bst=...`. |
-| 52 | gt_bst | The first boost drove a third gt_pr (pfet_01v8 1/4): at ss_cold its INN half's gate had to sit below VSS (tau ~5 ms instead of 0.2 to 1.5); the OUT half's gate clamped near 0 V when OUT swung below VREF, and the fade left ~100 mV at two of four phases of a 100 Hz input, every corner; the end of the fade tied the gates to VREF and OUT through switches, 4 to 8 fC into VREF (2.4 to 3.4 mV) and -2.6 to -3.1 mV at OUT. | A pfet_01v8 1/4 passes the boost's ~40 pA a device only at Vsg 0.61 V (tt) to 0.68 V (ss_cold). | A boost element of pfet_01v8_lvt devices (gt_prx), see below. |
+| 52 | gt_bst | The first boost drove a third gt_pr (pfet_01v8 1/4): at ss_cold its INN half's gate had to sit below VSS (tau ~5 ms instead of 0.2 to 1.5); the OUT half's gate clamped near 0 V when OUT swung below VREF, and the fade left ~100 mV at two of four phases of a 100 Hz input, every corner; the end of the fade tied the gates to VREF and OUT through switches, 4 to 8 fC into VREF (2.4 to 3.4 mV) and -2.6 to -3.1 mV at OUT. | A pfet_01v8 1/4 passes the boost's ~40 pA a device only at Vsg 0.61 V (tt) to 0.68 V (ss_cold). | A boost element of pfet_01v8_lvt devices (gt_prx) whose gates go to VDD once the fade is done; see 58. |
 | 53 | gt_bias, gt_bst | "could not find a valid modelname" for nfet and pfet 0.42/32 and longer. | The kit's bins stop at L = 20 um. | Stacks of 0.42/16 devices. |
 | 54 | gt_bst | The first end-of-fade detector ended the fade 5 ms after BST fell, with the boost element still at 12 times the main element's conductance. | Its comparator was sized backwards (fewer sink units trip earlier). | 16 sink units: the fade ends with the element at 0.08 to 0.12 of the main. |
 | 55 | gt_bst | A slowly rising detector output drew 0.6 to 7 uA of crossover current for about 1 ms. | A slow edge into a CMOS gate. | A one-unit pull-up and a feedback device that makes the edge snap once BST is low. |
 | 56 | benches (boost) | g_off_ratio read 1.7% at tt; an earlier version also read a well diode's current. | The probe's INN-side junction, forward-biased by 10 mV, was in the reading. | Each probe reads where it meets its own copy of OUT, the OUT-side wells on separate copies. |
 | 57 | benches (boost) | The frozen offset's fit was off by -100 mV. | The fit regressed on vin, which carries the held step. | Fit on a sine and cosine basis. |
+| 58 | gt_bst, gt_prx | With the lvt element and a 4.6 ms fade the offset left after a fade with 6 mVpp at 100 Hz present was 103 to 154 mV, phase by phase (boost bench, tt, ff_hot, ff_hot_low); at ff_hot the fade stalled at ~140 times the main element's conductance and ended hard; each turn-on kicked VREF by 6.9 to 9.4 mV. | A pseudo-resistor passes at most ~N Vt G: at R_boost Cf of 0.2 to 1.5 ms that is tens of pA, while Cf needs ~38 pA to follow 300 mV at 100 Hz, so the element slew-limits where the fade should let the signal go. The lvt device passes ~170 pA at Vsg = 0 at ff_hot, so a gate at its reference is not off. The turn-on's gate swing coupled through the element's gate-to-well capacitance into its well on VREF. | The kick: the INN half's well and the INN half's reference on rr, and gt_bst's bias steered into a like diode instead of cut (see 59). The frozen offset: not fixed; restore_false and restore_live pending (review Y4). |
+| 59 | gt_bst | In the 40 ms restore run channel 2's OUT2 - VREF jumped by -2.6 mV, and stayed 0.11 mV off, 26 ms after its wake's boost fell, long after READY. | The fade (4.6 ms, ended at ~1/20 of its start) ran 26 ms, past the 128 edges gt_seq counts before READY, and its end tied the gates to VDD. | Cx from 14 to 2 units: the fade (~0.7 ms) ends before READY; restore_ref 0.33 mV at tt. |
+| 60 | benches (supply) | The supply bench run to READY with the boosts (7.2 ms) had not finished after 19 minutes at tt. | The gate netlist with 0.25 ns clock edges costs ~20 ms of CPU a time point. | The bench stops at 1.2 ms as before and takes the active figure during the wake's boost, which adds the boosts' own current to the amplifying state's. |
+| 61 | gt_prx | With the boost element held hard off (its gates at VDD), every operating-point bench at ss_cold reached its op only by ngspice's transient fallback, at a false point (VREF 0.13 V, gain -67 dB; ac bench in CI). The op converged with the element taken out, and with its gates at its references (Vsg = 0), but not with the window comparators or the boost's driver taken out. | An lvt element off enough for ff_hot (its gates ~1 V above its ends) leaves its inner nodes held by nothing but femtoampere junctions at 0 C. | The boost is out of the macro (gt_bst, gt_prx and their bench removed); gt_seq keeps BSTn. Y4 stays open. |
