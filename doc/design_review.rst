@@ -271,10 +271,12 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - The clamp (nfet 0.42/4, gate kc from a 1 nA replica on VREF) carries at most ~1 nA into
        VREF and joins the middle node through MG (on the ramp) only after the switch has let go;
        an output limiter in each channel (lvt 1/1, gate on the OTA's bias line) keeps a railed OUT
-       ~0.45 V under VDD, so the b-side device stays off (doc/failures.md, 33 to 36). Fault
-       clamp_on_ramp puts the hard clamp back.
-     - overload bench, row ref_overload (project), every corner; fault clamp_on_ramp;
-       recovery_long (``make recovery-long``, outside CI)
+       ~0.45 V under VDD, so the b-side device stays off (doc/failures.md, 33 to 36). Since fast
+       restore, a channel's clamps return to its restore follower (rrn), not to VREF: the
+       fault clamp_on_ramp (the hard clamp on the ramp) no longer reaches VREF and was retired;
+       fault restore_on_vref guards the path that now matters (Y2).
+     - overload bench, row ref_overload (project), every corner; recovery_long
+       (``make recovery-long``, outside CI, before fast restore)
      - VREF moves 0.13 (ss_cold) to 0.25 mV (ff_hot) with channel 1 held at either rail for 10 ms
        (<= 1); channel 2's OUT2 - VREF moves 0.13 to 0.30 mV. The fault reads 1.6 to 89 mV. A
        1.2 V lead-on step on ELP1 moves VREF by 342 to 481 mV for about 0.1 ms (through the

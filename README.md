@@ -145,7 +145,7 @@ The six planted faults are caught:
 - Cc in the Miller position fails pm_settle: 29.8 to 32.4 deg.
 - Cf drawn 10% small moves the model's a0 to 40.87 to 40.94 dB and fails model_a0.
 - Channel 2's pseudo-resistor biased from channel 1's replica fails crosstalk_1k: 55.7 to 66.9 dB.
-- The switches' clamp put back on the ramp, at full strength, fails ref_overload: 1.6 to 89 mV.
+- INP's switch returned to VREF instead of the restore node fails restore_ref: RESTORE_FAULT.
 - A pair unit wired to the other side of the layout fails LVS.
 - gt_seq releasing FS on the 15th edge gives 22,422 failures in the seq bench.
 

@@ -37,7 +37,7 @@ ngspice runs on the schematic (kit models of sky130A, libs.tech/combined) unless
 | 30 | model | A step run gave an upper limit of +0.67 V at ff_hot, where a 100 Hz sine reaches +1.1 V undistorted. | With the input stepped for milliseconds, the loop stays open long enough for a junction between OUT and the input side to conduct. A sine at 100 Hz never holds OUT there that long. | The range is taken from the sine runs; the step run was dropped. |
 | 31 | model | The first long noise record read 6.5 uVrms and 2 mV peak-to-peak, where the model's .noise reads 4.6 uVrms. | The noise file's source ended one sample before the transient did. The input then jumped, OUT clipped, and the band filter spread the step over the record. | The transient ends two samples before the file does, and the analysis skips the last 2 s: 4.39 to 4.58 uVrms, within 4% of the .noise figure. |
 | 32 | benches (supply) | With gt_seq's gates from the flow in the supply bench, FS never fell: the gates' counter miscounted at tt and ff_hot. | With ngspice's default step control over 20 ns CLK32 edges, a flip-flop's internal loop settled within one time step, and the flop took the wrong state. Tighter tolerances only moved the error. | CLK32's edges are drawn in 0.25 ns points, which forces small steps at the edges alone. A run of the gates alone follows the reference count through READY at tt and ff_hot; the deck prints fs_fall_us (787 us, the 16th edge) and gives no active figure unless FS fell before 1.0 ms. |
-| 33 | gt_fs | With one channel held at the upper rail by a 20 mV step, VREF rose from 0.694 to 0.950 V at tt (review X1); the overload bench read 260 mV of VREF shift at tt with that clamp (before the output limiter of 35). | The b-side device MB has its diffusion on OUT in the middle well, and the clamp (nfet_01v8 0.42/0.15, gate on the ramp, fully on once open) tied that well hard to VREF. A railed OUT pushed MB's junction and channel current through the clamp into VREF, and the output stage's 3 uA overpowers gt_buf's 0.5 uA tail. | The clamp is an nfet_01v8 0.42/4 whose gate kc comes from gt_prb, a replica diode at 1 nA on VREF, so it carries at most ~1 nA into VREF: 0.13 to 0.25 mV over the corners (row ref_overload, 1 mV). Fault clamp_on_ramp puts the old clamp back: 1.6 to 89 mV. |
+| 33 | gt_fs | With one channel held at the upper rail by a 20 mV step, VREF rose from 0.694 to 0.950 V at tt (review X1); the overload bench read 260 mV of VREF shift at tt with that clamp (before the output limiter of 35). | The b-side device MB has its diffusion on OUT in the middle well, and the clamp (nfet_01v8 0.42/0.15, gate on the ramp, fully on once open) tied that well hard to VREF. A railed OUT pushed MB's junction and channel current through the clamp into VREF, and the output stage's 3 uA overpowers gt_buf's 0.5 uA tail. | The clamp is an nfet_01v8 0.42/4 whose gate kc comes from gt_prb, a replica diode at 1 nA on VREF, so it carries at most ~1 nA into VREF: 0.13 to 0.25 mV over the corners (row ref_overload, 1 mV). Fault clamp_on_ramp put the old clamp back: 1.6 to 89 mV (retired once the clamps returned to the restore follower, 48). |
 | 34 | gt_fs | With the 1 nA clamp alone, a 20 mV step held OUT1 at the rail for only 0.03 ms at ff_hot, and afterwards OUT1 sat at the lower rail for about 1.5 s. | MB is an lvt 6/0.35. At 70 C, with OUT at VDD and its gate at VDD, it passes ~1.7 uA into the middle node. With the clamp limited, the node rose to ~1.8 V, within 0.2 V of MA's gate, and MA leaked ~10 nA into INN. | See 35: an output limiter in each channel (XLIM, gt_chan). |
 | 35 | gt_fs, gt_chan | Shunts from the middle node to VSS, each tried against MB's leakage: a pfet_01v8 2/1 left the node at 1.7 V at ff_hot (MA leaked 1.5 nA); an lvt 2/4 gated on VREF kicked VREF by 0.84 mV as it turned on; the same gated on RAW cut the VSS rejection at 1 kHz from 103.8 to 79.7 dB at tt. A pfet 0.42/0.15 on VREF passed every row, but once it joined the node through MG (36), channel 1 stayed at the lower rail for over a second after a 10 ms overload at tt, ff_hot and ff_hot_low (recovery_long). | A shunt that leaks under 0.5 nA about c cannot sink microamperes with the node far enough under MA's gate, and a shunt behind MG loses its drive to MG's body effect. pfet_01v8's threshold at L = 1 is ~0.9 V. The lvt's channel charge came from its gate, VREF or RAW, and RAW carries the supply's ripple. | Stop the leakage at its source: an output limiter in each channel, lvt 1/1 from OUT to VSS with its gate on the OTA's bias line, keeps a railed OUT ~0.45 V under VDD, where MB is off. Channel 1 recovers in 0.1 ms at every corner (14 ms after the negative step at ff_hot_low), and the shunt is gone. It costs THD at ff_hot_low, -62.5 to -58.3 dB (the limiter's knee is 0.51 V above VREF at 1.62 V). A half-width limiter gave -60.0 dB but let OUT rise far enough for MB to leak again: 271 ms at ff_hot. |
 | 36 | gt_fs | With the 1 nA clamp always on, the settle error over the tt samples widened from 3.0 mV (the clamp on the ramp) to 9.25 mV (channel 2 of sample 2), 6.5 mV of it at the release. An lvt gate between the node and the clamp (MG, 2/0.5) brought the tt samples to 2.8 mV, but an ff_hot_low sample read 15.7 mV. | While the switches are closed, the INN switch's middle node sits at VREF + the OTA's offset, with INN and OUT. The always-on clamp pulled it towards VREF, and during the turn-off that current flowed through MA into INN. With no mismatch the two sides cancel; with mismatch they do not. The lvt MG turned on at ~0.45 V above c, while MA was still letting go. | MG is an nfet_01v8 1/0.15 on the ramp: it joins the clamp only ~0.6 V above c, after MA and MB are off. |
