@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from signals import spice_time
+import signals
+from signals import pwl, spice_time
 
 SPEC = importlib.util.spec_from_file_location(
     "restore_live", Path(__file__).resolve().parent.parent / "benches" / "restore_live.py")
@@ -21,20 +22,9 @@ MID = T_STEP + 0.5e-6  # the step's mid-point
 BAND = 10e-3
 
 
-def pwl(t, points):
-    return np.interp(t, [p[0] for p in points], [p[1] for p in points])
-
-
 def logic(rises, falls=(), high=False):
-    """Points of a 1.8 V logic signal: low (or high) from 0, rising at each of rises and falling
-    at each of falls, 20 ns edges."""
-    level = 1.8 if high else 0.0
-    edges = sorted([(r, 1.8) for r in rises] + [(f, 0.0) for f in falls])
-    points = [(0.0, level)]
-    for at, to in edges:
-        points += [(at, level), (at + EDGE, to)]
-        level = to
-    return points + [(T_END, level)]
+    """1.8 V logic points to the end of the record (signals.logic)."""
+    return signals.logic(rises, falls, high, end=T_END, edge=EDGE)
 
 
 def record(size=0.5, tau=0.5e-3, pre=2e-3, pre_offset=1e-3, late=0.0, stuck=0.0, ready=6.4e-3,
@@ -137,14 +127,7 @@ def test_main_prints_the_row(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("damage", ["missing", "short", "garbled"])
 def test_damaged_record_fails(tmp_path, monkeypatch, damage):
-    path = tmp_path / "restore_live.dat"
-    if damage == "short":
-        write(path, record(), rows=-50)              # stops before T_END
-    elif damage == "garbled":
-        write(path, record())
-        text = path.read_text().splitlines()
-        text[100] = text[100][:40]
-        path.write_text("\n".join(text) + "\n")
+    signals.write_record(tmp_path / "restore_live.dat", record(), live.COLUMNS, damage)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as exit_:
         live.main()

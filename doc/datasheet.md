@@ -19,7 +19,8 @@ its schematic with junction areas and estimated wire loads), from the **schemati
 the **model**, or from the **RTL** or the **gate netlist** of the sequencer, and names its run:
 
 - *CI*: `signoff run signoff/gulltail.toml` of 2026-12-25 (kind models; ngspice 45 with the
-  sky130A models), on the two-channel macro. Every analog bench simulates the extracted OTA core.
+  sky130A models), on the two-channel macro with fast restore. Every analog bench simulates the
+  extracted OTA core.
 - *corners-mismatch*: `make corners-mismatch` (10 samples at ss_cold and ff_hot_low), once,
   outside CI.
 - *model-long*: `make model-long`: the model fitted afresh at each corner, then its long runs,
@@ -27,6 +28,12 @@ the **model**, or from the **RTL** or the **gate netlist** of the sequencer, and
 - *recovery-long*, *wake-long*, *miller-compare*: the make targets of those names, once, outside
   CI.
 - *plots*: `make plots`.
+
+The runs outside CI (*corners-mismatch*, *model-long*, *recovery-long*, *wake-long*,
+*miller-compare*, the crossings and the offset runs) were made on the two-channel macro before
+fast restore (before the window comparators, the restore followers, the switches' clamp to the
+restore node and the ramp a channel) and have not been run again on the macro as it now is; each
+section that quotes them says so. The CI figures are of the macro as it now is.
 
 Corners: tt (27 C, 1.8 V); ss_cold (ss, 0 C, 1.62 V, res/cap high); ff_hot (ff, 70 C, 1.98 V,
 res/cap low); ff_hot_low (ff, 70 C, 1.62 V, res/cap low). Mismatch: 10 fixed-seed samples at tt in
@@ -41,17 +48,21 @@ it.
 ELN -[10k]-||Cin 20p-+---------------------------------------- INN --|-\
                      +-- Cf 200f ----------+                          |  >- gt_ota -- OA --+-- OUTn
                      +-- gt_pr (ga | gb) --+-- FB (OUT side)    INP --|+/   cn --||Cc 5p--+   2 pF (ADC)
-                     +-- gt_fs (T) --------+                             XLIM (OUT limiter)
+                     +-- gt_fs (T) --------+ (clamp to RRn)              XLIM (OUT limiter)
 ELP -[10k]-||Cin 20p-+---------------------------------------- INP
                      +-- Cg 200f -- VSS
                      +-- gt_pr (ga | ga) --------- VREF
-                     +-- gt_fs (T) --------------- VREF
+                     +-- gt_fs (T) --------------- RRn (restore follower in gt_ovr)
              shared by both channels
 VDD -gt_div- RAW -[gt_pr || gt_fs]- MID =Cmid 10p -gt_buf- VREF (to the ADC too)
-IBIAS 1 uA -gt_bias- IB_OTA1 0.5u, IB_OTA2 0.5u, IB_BUF 0.5u, IB_FS 0.1u -gt_ramp- switch gate FSG
+            (taps th, tl for the windows)
+IBIAS 1 uA -gt_bias- IB_OTA1 0.5u, IB_OTA2 0.5u, IB_BUF 0.5u, IB_FS 0.1u -gt_ramp- FSG (MID),
+                     FSG1, FSG2 (each channel's switches: FS or RSn)
                      IB_PR 0.1u -gt_prb- ga = VREF - Vb, gb1 = OUT1 - Vb, gb2 = OUT2 - Vb,
                                          kc = VREF + Vgs(1 nA) (the switches' clamps)
-CLK32, PD -gt_seq (SystemVerilog)- FS (1 = switches closed), READY       PD: every analog block
+                     IB_OVRn 23n -gt_ovr (one a channel)- OVRn (window), RRn (VREF's copy)
+CLK32, PD, FR, OVR1, OVR2 -gt_seq (SystemVerilog)- FS, RS1, RS2, (BST1, BST2), READY1, READY2
+                                                                  PD: every analog block
 ```
 
 ## Pins
@@ -222,6 +233,58 @@ in a copy of the top level, build/bench/gulltail_metered.spice):
 | gt_prb | 0.09 | 0.01 |
 | gt_seq's gates (CLK32 running) | 0.01 | 19.48 |
 | **whole macro** | **17.49** | **27.39** |
+
+## Fast restore
+
+An electrode that moves, or is pressed on, shifts its DC by tens to hundreds of millivolts. The
+channel's gain of 100 puts that on OUT at once, OUT rails, and the loop opens: INP then returns only
+through its pseudo-resistor (~14 s) and the channel would sit at its rail for seconds (3.2 to
+7.9 s and more, in runs of the two-channel macro before fast restore). With FR = 1 the macro
+restores such a channel by itself:
+
+1. **Window.** gt_ovr watches each OUT against VREF +- 4/18 VDD (+-0.36 V at 1.62 V, +-0.44 V at
+   1.98 V). Each edge compares two differences, (OUT - th) with (VREF - RAW) and (tl - OUT) with
+   (RAW - VREF), th and tl being the divider's taps at 11/18 and 3/18 VDD, so the edges sit on
+   VREF itself, which lags a change of VDD by the MID filter's seconds. A railed OUT (the limiter
+   holds it ~0.45 V under VDD) and an OUT at VSS are always outside; 6 mVpp of input (+-0.30 V)
+   is always inside.
+2. **Trigger.** gt_seq samples OVRn through a two-flop synchroniser on CLK32. Seen outside at two
+   successive rising edges, channel n's restore starts on the next: READYn falls.
+3. **Restore.** RSn = 1 for 8 edges (244 us): channel n's ramp falls and both its switches close,
+   INN onto OUT (the OTA a follower, as at the wake) and INP onto rrn, the output of the channel's
+   restore follower, a copy of VREF. INP's charge, (Cin + Cg) times its excursion (6 pC for a
+   300 mV step), goes into that follower, never into VREF.
+4. **Release.** RSn falls and the ramp releases the switches as at the wake. gt_seq then raises
+   BSTn for 64 edges, for a boost of the high-pass corner that the macro does not have yet (see
+   below), and counts 128 more.
+5. **Ready.** READYn rises 192 edges (5.9 ms) after the release: 200 edges, 6.1 ms, from the
+   trigger. Meanwhile gt_seq ignores OVRn; a lasting overload (an electrode off) restores again
+   two edges after READYn, never faster than once a sequence.
+
+The channels share one counter: a trigger of the other channel while a sequence runs drops that
+channel's READY at once and waits for the running sequence's READY; two triggers on one edge run
+one sequence. A restore of one channel never touches the other's RS, BST or READY. FR = 0 gives
+the wake of the specification (READY 16 edges after FS) and no restore. With FR = 1 the wake
+counts the same 192 edges after FS, so READY1 and READY2 rise ~6.3 ms after PD falls (function
+bench: 6.34 ms).
+
+| figure | conditions | limit | least | greatest | source, run |
+|---|---|---|---|---|---|
+FR_TABLE
+
+**With a large signal present** the restore does not yet do what it should. The release freezes
+the input's value at that instant, up to 100 x (A + |v(t_r)|) at OUT, decaying with R_PR Cf
+(~0.14 s); with 6 mVpp that can put OUT outside the window again, and the channel restores again.
+A boost of the high-pass corner after each release was built and taken out again (review Y4):
+its element, a pseudo-resistor, passes at most about N Vt G, tens of picoamperes at the boost's
+conductance, while Cf needs ~38 pA to follow 300 mV at 100 Hz, so it slew-limited and left 50 to
+150 mV at OUT; and, held hard off, it left the operating point unsolvable at ss_cold.
+restore_false (6 mVpp at 100 Hz and at 2 kHz on both channels from before the wake) and
+restore_live (5 mVpp at 100 Hz with a +50 mV step) are unmet and pending: read a channel's samples
+as invalid for ~0.3 s after a restore or a wake with a large signal present.
+
+**Current.** gt_ovr draws 117 nA a channel whenever PD = 0 (the follower runs all the time: its
+start and stop kicked VREF by 12 mV).
 
 ## What the indirect compensation buys
 
