@@ -75,9 +75,12 @@ def main():
     print(f"ovr_edge_err_mv = {abs(err):.2f}")
 
     # ---- response to 50 mV past each edge
+    t_resp = []
     for name, t0 in (("hi", STEP_HI), ("lo", STEP_LO)):
         ts = crossings(t, ovr, half, t0 - 1e-6, t0 + 49e-6, 1)
-        print(f"t_ovr_{name}_us = {((ts[0] - t0) * 1e6) if ts else 99:.2f}")
+        t_resp.append(((ts[0] - t0) * 1e6) if ts else 99)
+        print(f"t_ovr_{name}_us = {t_resp[-1]:.2f}")
+    print(f"t_ovr_us = {max(t_resp):.2f}")
 
     # ---- railed OUT (vdd - 0.45 V) and OUT at 0 V caught
     rail_ok = int(at(ovr, RAIL_HI_END - 1e-6) > 0.9 * vdd and at(ovr, RAIL_LO_END - 1e-6) > 0.9 * vdd)

@@ -103,8 +103,10 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        fault at the model bench); long records (model THD sweep, wake-up with a live input,
        noise record, long wake-up, corners with mismatch) are make targets outside CI.
      - ``.ci/run`` in a fresh clone, empty HOME
-     - 15 min 26 s on 8 cores for the two-channel macro, the stock flow, the four corners of the
-       model, the overload bench and six faults included (aim: 30 minutes).
+     - 54 min 30 s on 8 cores with fast restore (the three restore benches, 40 to 60 ms of the
+       whole macro with gt_seq acting at four corners, and the supply bench with the gate netlist
+       take most of it), over the 30 minute aim: pending (ci_time). Before fast restore: 15 min
+       26 s.
    * - R11
      - Noise frozen at release.
      - medium

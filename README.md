@@ -106,54 +106,70 @@ crossings, the model's parameters and the estimates.
 
 | row | limit | least | greatest | source, bench |
 |---|---|---|---|---|
-| gain_low (dB) | >= 39.5 | 39.75 (ss_cold) | 39.82 (tt sample) | extracted, ac |
-| gain_high (dB) | <= 40.5 | 39.95 (ff_hot_low) | 40.05 (tt sample) | extracted, ac |
+| gain_low (dB) | >= 39.5 | 39.75 (ss_cold) | 39.83 (ff_hot) | extracted, ac |
+| gain_high (dB) | <= 40.5 | 39.96 (tt sample) | 40.05 (ff_hot) | extracted, ac |
 | thd (dB) | <= -54 | -64.7 (tt) | -58.3 (ff_hot_low) | extracted, thd |
 | noise (uVrms) | <= 10 | 4.69 (ss_cold) | 4.98 (ff_hot_low) | extracted, noise |
-| psrr, worst of VDD and VSS pins on OUT and OUT - VREF (dB) | >= 60 | 80.0 (tt sample) | 109.9 (ff_hot) | extracted, psrr |
-| settle (mV) | <= 10 | 0.11 (ff_hot_low) | 2.89 (tt sample) | extracted, function |
-| i_active (uA), tt, both channels and gt_seq's gates | <= 20 | 17.49 | | extracted core and gates, supply |
-| i_powerdown (nA), ff_hot, every block and gt_seq's gates, CLK32 running | <= 100 | | 27.4 | extracted core and gates, supply |
-| function_tt / function (dB) | 39.5 to 40.5 | 39.93 (ss_cold) | 39.95 (ff_hot) | extracted, function |
-| pm_run / pm_settle / pm_ref (deg) | >= 45 | 90.6 / 54.5 (ss_cold) / 91.5 | 90.6 / 68.8 / 92.6 | extracted, loop |
-| inputs_at_ref (mV) | <= 10 | 0.003 (ff_hot) | 0.016 (ss_cold) | extracted, ac |
-| model_gain (dB) | <= 0.2 | 0.003 (ff_hot_low) | 0.013 (tt) | model against extracted, model |
-| seq_bench, seq_reset | 0 | 0, 0 | | RTL, seq (581,083 checks) |
+| psrr, worst of VDD and VSS pins on OUT and OUT - VREF (dB) | >= 60 | 79.3 (tt sample) | 110.0 (ff_hot) | extracted, psrr |
+| settle (mV), FR = 1 | <= 10 | 0.014 (ss_cold) | 4.65 (tt sample) | extracted, function |
+| i_active (uA), tt, both channels, gt_seq's gates, FR = 1 | <= 20 | 17.76 | | extracted core and gates, supply |
+| i_powerdown (nA), ff_hot, every block and gt_seq's gates, CLK32 running | <= 100 | | 21.8 | extracted core and gates, supply |
+| function_tt / function (dB), FR = 1 | 39.5 to 40.5 | 39.93 (ss_cold) | 39.95 (ff_hot) | extracted, function |
+| pm_run / pm_settle / pm_ref (deg) | >= 45 | 90.5 / 54.5 (ss_cold) / 100.8 | 90.6 / 68.7 / 104.5 | extracted, loop |
+| inputs_at_ref (mV) | <= 10 | 0.011 (tt) | 2.37 (tt sample) | extracted, ac |
+| model_gain (dB) | <= 0.2 | 0.009 (ss_cold) | 0.019 (ff_hot) | model against extracted, model |
+| seq_bench, seq_reset | 0 | 0, 0 | | RTL, seq (3,731,426 checks) |
 | flow_drc | 0 | 0 | | gate netlist, flow |
-| flow_setup / hold, slow (ns) | >= 0 | 15256.7 / 0.837 | | gate netlist and SPEF, flow |
-| flow_setup / hold, fast (ns) | >= 0 | 15258.0 / 0.188 | | gate netlist and SPEF, flow |
-| sor_100k (stretch, dB) | >= 35 | 48.7 (tt sample) | 52.2 (tt sample) | extracted, psrr |
-| dynamic_range (stretch, dB) | >= 55 | 58.0 (ff_hot_low) | 61.1 (ff_hot) | model, model |
-| cmrr_50 (project, dB) | >= 70 | 80.7 (tt sample) | 137.4 (ff_hot) | extracted, psrr |
-| out_offset (project, mV) | <= 20 | 0.010 (tt) | 1.97 (tt sample) | extracted, ac |
-| pm_boost (project, deg) | >= 45 | 83.1 (ff_hot) | 87.2 (ss_cold) | extracted, loop |
+| flow_setup / hold, slow (ns) | >= 0 | 15255.8 / 0.819 | | gate netlist and SPEF, flow |
+| flow_setup / hold, fast (ns) | >= 0 | 15257.7 / 0.189 | | gate netlist and SPEF, flow |
+| sor_100k (stretch, dB) | >= 35 | 49.9 (tt sample) | 54.2 (tt sample) | extracted, psrr |
+| dynamic_range (stretch, dB) | >= 55 | 57.7 (ff_hot_low) | 61.0 (ff_hot) | model, model |
+| cmrr_50 (project, dB) | >= 70 | 78.8 (tt sample) | 133.5 (ff_hot) | extracted, psrr |
+| out_offset (project, mV) | <= 20 | 0.009 (tt) | 2.44 (tt sample) | extracted, ac |
+| pm_boost (project, deg; the OTA's booster loop) | >= 45 | 83.3 (ff_hot) | 87.1 (ss_cold) | extracted, loop |
 | pr_tau (project, s) | <= 1 | 0.121 (ff_hot) | 0.170 (ss_cold) | schematic, prres |
-| model_a0 (project, dB) | 39.5 to 40.5 | 39.95 (ff_hot_low) | 40.03 (tt) | model, model |
+| model_a0 (project, dB) | 39.5 to 40.5 | 40.02 (ss_cold) | 40.04 (ff_hot) | model, model |
 | frozen_noise (project, mVrms, estimate) | <= 2.0 | 0.84 (ss_cold) | 1.05 (ff_hot) | extracted, noise |
-| crosstalk_1k (project, dB) | >= 80 | 123.6 (tt sample) | 146.3 (ss_cold) | extracted, ac |
-| ref_overload (project, mV) | <= 1 | 0.13 (ss_cold) | 0.25 (ff_hot) | extracted, overload |
+| crosstalk_1k (project, dB) | >= 80 | 122.1 (tt sample) | 145.9 (tt sample) | extracted, ac |
+| ref_overload (project, mV) | <= 1 | 0.009 (ss_cold) | 0.019 (ff_hot) | extracted, overload |
+| restore_ms (project, ms) | <= 2 | 0.157 (ff_hot_low) | 0.177 (ss_cold) | extracted, restore |
+| restore_ref (project, mV) | <= 1 | 0.25 (ss_cold) | 0.72 (ff_hot) | extracted, restore |
+| pm_rr (project, deg; the restore followers) | >= 45 | 57.7 (ff_hot_low) | 61.3 (ff_hot) | extracted, loop |
+| ovr_edge (project, mV) | <= 30 | 7.3 (tt sample) | 19.9 (tt sample) | schematic, ovr |
+| ovr_response (project, us) | <= 15 | RESP_LO | RESP_HI | schematic, ovr |
+| rr_offset (project, mV) | <= 5 | 0.17 (tt sample) | 2.40 (tt sample) | schematic, ovr |
+| restore_false (project), unmet, pending | 0 | 2 (ff_hot) | 6 (ff_hot_low) | extracted, restore_false |
+| restore_live (project, ms), unmet, pending | <= 10 | > 30 at every corner (the bench's span; 71 to 73 mV off at its end) | | extracted, restore_live |
 | a0 of the core alone (dB), signoff/gt_ota.toml | >= 80 | 101.3 (ff_hot_low) | 105.8 (ff_hot) | extracted, ota_a0 |
 
 Each figure is the worse channel's; the benches print each channel's beside it. The two channels'
-gains at 1 kHz differ by at most 0.024 dB over the tt samples (ac bench, gain_match_1k_db).
+gains at 1 kHz differ by at most 0.014 dB over the tt samples (ac bench, gain_match_1k_db). The
+window comparator's and restore follower's rows (ovr bench) are met on the schematic of gt_ovr in
+its block bench; the restore rows run the whole macro.
 
 `signoff run signoff/gt_ota.toml`: SIGNOFF PASS (DRC zero in KLayout and Magic, LVS match, 8909
-um^2, the a0 row, the layout fault caught). `signoff run signoff/gulltail.toml`: SIGNOFF PASS. The
-one pending item, gj_rpr (the offset gain at 70 C), is a project row with four recorded attempts.
-The six planted faults are caught:
+um^2, the a0 row, the layout fault caught). `signoff run signoff/gulltail.toml`: SIGNOFF OPEN,
+every locked row met; what fails is on the pending list (signoff/pending): the project rows
+restore_false and restore_live (a signal present at a restore's release, review Y4), gj_rpr (the
+offset gain at 70 C, four recorded attempts), and the parts not built yet (the boost, channel 2
+off, the ADC's kick bench, the drawn capacitor array, a VDD step for the window). The six planted
+faults are caught:
 
-- Cc in the Miller position fails pm_settle: 29.8 to 32.4 deg.
-- Cf drawn 10% small moves the model's a0 to 40.87 to 40.94 dB and fails model_a0.
+- Cc in the Miller position fails pm_settle: 29.8 to 32.3 deg.
+- Cf drawn 10% small moves the model's a0 to 40.92 to 40.96 dB and fails model_a0.
 - Channel 2's pseudo-resistor biased from channel 1's replica fails crosstalk_1k: 55.7 to 66.9 dB.
-- INP's switch returned to VREF instead of the restore node fails restore_ref: RESTORE_FAULT.
+- INP's switch returned to VREF instead of the restore node fails restore_ref: 246 to 249 mV.
 - A pair unit wired to the other side of the layout fails LVS.
-- gt_seq releasing FS on the 15th edge gives 22,422 failures in the seq bench.
+- gt_seq releasing FS on the 15th edge gives 63,545 failures in the seq bench.
 
-CI (`.ci/run` in a fresh clone with an empty HOME) took 15 min 26 s on 8 cores (review case
-R10). That covers the set-up, the build (the stock flow included), 133 tests, and both
+CI (`.ci/run` in a fresh clone with an empty HOME) took 54 min 30 s on 8 cores (review case
+R10), over the 30 minutes it aims at (pending: ci_time): the restore benches (40 to 60 ms of the
+whole macro with gt_seq acting, at four corners) and the supply bench with the gate netlist take
+most of it. That covers the set-up, the build (the stock flow included), 207 tests, and both
 configurations with their faults.
 
-Outside CI, `make model-long` runs the model at each corner: THD against amplitude, the wake-up
+Outside CI (these runs were made on the two-channel macro before fast restore and not run
+again), `make model-long` runs the model at each corner: THD against amplitude, the wake-up
 with a 5 mVpp input present, and a 64 s noise record. With the input present, OUT's offset is
 within 10 mV of VREF 0.34 to 0.62 s after the release. The results are in the datasheet.
 

@@ -3,7 +3,7 @@
 Gull-Tail is a power-gated biopotential (ECG/EMG) amplifier macro for SKY130 (sky130A, 1.8 V
 devices) with two channels that share one reference. On each channel you connect two electrodes,
 each through its 10 kOhm, and read `OUTn = VREF + 100 (ELPn - ELNn)` from 20 Hz to 2 kHz into your
-ADC's 2 pF sampling capacitor. The macro draws CURRENT_TT uA when awake (both channels, fast restore on)
+ADC's 2 pF sampling capacitor. The macro draws 17.76 uA when awake (both channels, fast restore on)
 and a few nA to tens of nA in power-down (the table below), from 1.62 to 1.98 V and 0 to 70 C. Its OTA returns the compensation capacitor from
 the output to the cascode node of the first stage's NMOS load (indirect compensation), not to the
 second-stage gate. A wake-up sequencer (SystemVerilog, `rtl/gt_seq.sv`) holds fast-settle switches
@@ -119,41 +119,43 @@ end is named.
 
 | figure | conditions | limit | least | greatest | source, run |
 |---|---|---|---|---|---|
-| gain, least 20 Hz to 2 kHz (dB) | electrodes through 10 kOhm, 2 pF on OUTn | >= 39.5 | 39.71 (ss_cold sample) | 39.84 (ff_hot_low sample) | extracted, CI ac; corners-mismatch |
-| gain, greatest 20 Hz to 2 kHz (dB) | as above | <= 40.5 | 39.95 (ff_hot_low) | 40.05 (tt sample) | extracted, CI ac; corners-mismatch |
-| gain after wake-up (dB) | 1 kHz burst 4 to 6 ms after PD falls, both channels driven | 39.5 to 40.5 | 39.93 (ss_cold) | 39.96 (tt sample) | extracted, CI function |
+| gain, least 20 Hz to 2 kHz (dB) | electrodes through 10 kOhm, 2 pF on OUTn | >= 39.5 | 39.75 (ss_cold) | 39.83 (ff_hot) | extracted, CI ac |
+| gain, greatest 20 Hz to 2 kHz (dB) | as above | <= 40.5 | 39.96 (tt sample) | 40.05 (ff_hot) | extracted, CI ac |
+| gain after wake-up (dB) | FR = 1; 1 kHz burst from 7 ms after PD falls (after READY), both channels driven | 39.5 to 40.5 | 39.93 (ss_cold) | 39.95 (ff_hot) | extracted, CI function |
 | THD (dB) | 5 mVpp differential, 100 Hz, both channels driven | <= -54 | -64.7 (tt) | -58.3 (ff_hot_low) | extracted, CI thd |
 | input noise (uVrms) | 1 Hz to 1 kHz, .noise, 10 kOhm sources counted | <= 10 | 4.69 (ss_cold) | 4.98 (ff_hot_low) | extracted, CI noise |
-| PSRR at 1 kHz, input-referred (dB) | worst of VDD and VSS ripple, on OUTn and OUTn - VREF, against VSS | >= 60 | 74.3 (ff_hot_low sample) | 109.9 (ff_hot) | extracted, CI psrr; corners-mismatch |
+| PSRR at 1 kHz, input-referred (dB) | worst of VDD and VSS ripple, on OUTn and OUTn - VREF, against VSS | >= 60 | 79.3 (tt sample) | 110.0 (ff_hot) | extracted, CI psrr |
 | of it, the VDD pin alone (dB) | | | 103.9 (ss_cold sample) | 113.9 (tt sample) | extracted, CI psrr; corners-mismatch |
-| supply to output at 100 kHz (dB, stretch) | worst of the four readings | >= 35 | 47.1 (ff_hot_low sample) | 52.2 (tt sample) | extracted, CI psrr; corners-mismatch |
-| CMRR at 50 Hz (dB, project) | 1 V on all four electrodes through their 10 kOhm | >= 70 | 74.3 (ff_hot_low sample) | 137.4 (ff_hot) | extracted, CI psrr; corners-mismatch |
-| settle: OUTn - VREF (mV) | 1 to 4 ms after PD falls, gt_seq acting | <= 10 | 0.11 (ff_hot_low) | 3.32 (ff_hot_low sample) | extracted, CI function; corners-mismatch |
-| active current (uA) | VDD pin + IBIAS pin, tt, both channels, gt_seq's gates included | <= 20 | 17.49 (tt) | | extracted OTA core, gates from the flow's netlist; CI supply |
-| power-down current (nA) | VDD pin + IBIAS pin, ff_hot, every block and gt_seq's gates, CLK32 running | <= 100 | | 27.4 (ff_hot) | extracted OTA core, gates from the flow's netlist; CI supply |
-| phase margin, amplifier loop, run (deg) | least over every unity crossing, each channel | >= 45 | 90.6 (tt) | 90.6 | extracted, CI loop |
-| phase margin, amplifier loop, settle (deg) | switches closed | >= 45 | 54.5 (ss_cold) | 68.9 (ff_hot) | extracted, CI loop |
-| phase margin, reference follower (deg) | unloaded, and with both channels' INP networks in the fast-settle mode | >= 45 | 91.5 (ss_cold) | 92.6 (ff_hot) | schematic, CI loop |
-| phase margin, output-side booster loop (deg, project) | run and settle, each channel | >= 45 | 83.1 (ff_hot) | 87.2 (ss_cold) | extracted, CI loop |
-| OTA inputs from VREF at the operating point (mV) | the four inputs | <= 10 | 0.003 (ff_hot) | 0.016 (ss_cold) | extracted, CI ac |
-| OUTn - VREF and MID - RAW at the operating point (mV, project) | | <= 20 | 0.010 (tt) | 6.25 (ff_hot_low sample) | extracted, CI ac; corners-mismatch |
+| supply to output at 100 kHz (dB, stretch) | worst of the four readings | >= 35 | 49.9 (tt sample) | 54.2 (tt sample) | extracted, CI psrr |
+| CMRR at 50 Hz (dB, project) | 1 V on all four electrodes through their 10 kOhm | >= 70 | 78.8 (tt sample) | 133.5 (ff_hot) | extracted, CI psrr |
+| settle: OUTn - VREF (mV) | 1 to 4 ms after PD falls, gt_seq acting, FR = 1 | <= 10 | 0.014 (ss_cold) | 4.65 (tt sample) | extracted, CI function |
+| active current (uA) | VDD pin + IBIAS pin, tt, both channels, gt_seq's gates included, FR = 1 | <= 20 | 17.76 (tt) | | extracted OTA core, gates from the flow's netlist; CI supply |
+| power-down current (nA) | VDD pin + IBIAS pin, ff_hot, every block and gt_seq's gates, CLK32 running | <= 100 | | 21.8 (ff_hot) | extracted OTA core, gates from the flow's netlist; CI supply |
+| phase margin, amplifier loop, run (deg) | least over every unity crossing, each channel | >= 45 | 90.5 (ff_hot) | 90.6 (ss_cold) | extracted, CI loop |
+| phase margin, amplifier loop, settle (deg) | switches closed | >= 45 | 54.5 (ss_cold) | 68.7 (ff_hot) | extracted, CI loop |
+| phase margin, reference follower (deg) | run and fast-settle mode (the INP networks on the restore followers) | >= 45 | 100.8 (ss_cold) | 104.5 (ff_hot_low) | schematic, CI loop |
+| phase margin, restore followers (deg, project) | each channel, its switch open and closed onto INP | >= 45 | 57.7 (ff_hot_low) | 61.3 (ff_hot) | schematic, CI loop |
+| phase margin, output-side booster loop (deg, project) | run and settle, each channel | >= 45 | 83.3 (ff_hot) | 87.1 (ss_cold) | extracted, CI loop |
+| OTA inputs from VREF at the operating point (mV) | the four inputs | <= 10 | 0.011 (tt) | 2.37 (tt sample) | extracted, CI ac |
+| OUTn - VREF and MID - RAW at the operating point (mV, project) | | <= 20 | 0.009 (tt) | 2.44 (tt sample) | extracted, CI ac |
 | R_PR Cf (s, project) | | <= 1 | 0.121 (ff_hot) | 0.170 (ss_cold) | schematic, CI prres |
 | noise frozen at release, at OUT (mVrms, project, estimate) | .noise, switches as resistors (see below) | <= 2.0 | 0.84 (ss_cold) | 1.05 (ff_hot) | extracted, CI noise |
-| crosstalk at 1 kHz, input-referred (dB, project) | VDD and VSS each through 10 Ohm | >= 80 | 115.5 (ff_hot_low sample) | 151.1 (ss_cold sample) | extracted, CI ac; corners-mismatch |
-| VREF shift, one channel at a rail (mV, project) | 10 ms, either sign | <= 1 | 0.13 (ss_cold) | 0.25 (ff_hot) | extracted, CI overload |
+| crosstalk at 1 kHz, input-referred (dB, project) | VDD and VSS each through 10 Ohm | >= 80 | 122.1 (tt sample) | 145.9 (tt sample) | extracted, CI ac |
+| VREF shift, one channel at a rail (mV, project) | 10 ms, either sign, FR = 0 (no restore) | <= 1 | 0.009 (ss_cold) | 0.019 (ff_hot) | extracted, CI overload |
 | OTA open-loop gain, the core alone (dB, project) | | >= 80 | 101.3 (ff_hot_low) | 105.8 (ff_hot) | extracted, `signoff run signoff/gt_ota.toml` |
-| model against transistors, 100 Hz gain (dB) | model fitted at the same corner, channel 1 | <= 0.2 | 0.003 (ff_hot_low) | 0.013 (tt) | model and extracted, CI model |
-| model's in-band gain a0 (dB, project) | | 39.5 to 40.5 | 39.95 (ff_hot_low) | 40.03 (tt) | model, CI model |
-| dynamic range (dB, stretch) | input at 1% THD (rms) over the input noise, 1 Hz to 1 kHz | >= 55 | 58.0 (ff_hot_low) | 61.1 (ff_hot) | model, CI model |
+| model against transistors, 100 Hz gain (dB) | model fitted at the same corner, channel 1 | <= 0.2 | 0.009 (ss_cold) | 0.019 (ff_hot) | model and extracted, CI model |
+| model's in-band gain a0 (dB, project) | | 39.5 to 40.5 | 40.02 (ss_cold) | 40.04 (ff_hot) | model, CI model |
+| dynamic range (dB, stretch) | input at 1% THD (rms) over the input noise, 1 Hz to 1 kHz | >= 55 | 57.7 (ff_hot_low) | 61.0 (ff_hot) | model, CI model |
 | logic bench failures | self-checking bench against a reference model | 0 | 0 | | RTL, CI seq |
 | unknown outputs at or after reset | every flop from X and from random values | 0 | 0 | | RTL, CI seq |
 | routing violations | the kit's stock OpenROAD flow, sky130hd | 0 | 0 | | gate netlist, CI flow |
-| setup / hold slack, slow corner (ns) | ss, 100 C, 1.60 V Liberty; 5% derate | >= 0 | 15256.7 / 0.837 | | gate netlist with its SPEF, CI flow |
-| setup / hold slack, fast corner (ns) | ff, -40 C, 1.95 V Liberty; 5% derate | >= 0 | 15258.0 / 0.188 | | gate netlist with its SPEF, CI flow |
+| setup / hold slack, slow corner (ns) | ss, 100 C, 1.60 V Liberty; 5% derate | >= 0 | 15255.8 / 0.819 | | gate netlist with its SPEF, CI flow |
+| setup / hold slack, fast corner (ns) | ff, -40 C, 1.95 V Liberty; 5% derate | >= 0 | 15257.7 / 0.189 | | gate netlist with its SPEF, CI flow |
 
 The figures without "sample" are the nominal devices at each corner. Rows with samples are judged
-in CI on the tt samples alone; the ss_cold and ff_hot_low samples were run once outside it. Every
-row is met.
+in CI on the tt samples alone (the ss_cold and ff_hot_low samples of *corners-mismatch* predate
+fast restore and are not quoted here). Every row of the table is met; the fast-restore rows are in
+"Fast restore".
 
 The function bench starts in power-down (PD = 1), where many nodes float. At ss_cold and in some
 tt samples, ngspice reached that starting point only by its transient fallback (a note in CI's
@@ -270,7 +272,16 @@ bench: 6.34 ms).
 
 | figure | conditions | limit | least | greatest | source, run |
 |---|---|---|---|---|---|
-FR_TABLE
+| restore time (ms, project) | held +50, -50 and +300 mV steps on ELP1, quiet otherwise; to OUT1 within 10 mV of VREF | <= 2 | 0.157 (ff_hot_low) | 0.177 (ss_cold) | extracted, CI restore |
+| VREF and OUT2 - VREF meanwhile (mV, project) | channel 2 quiet, amplifying | <= 1 | 0.25 (ss_cold) | 0.72 (ff_hot) | extracted, CI restore |
+| channel 2's restores and READY2 low meanwhile | | 0 | 0 | 0 | extracted, CI restore |
+| window edges against VREF +- 4/18 VDD (mV, project) | the worse edge, rising and falling | <= 30 | 5.5 (tt) | 19.9 (tt sample) | schematic, CI ovr |
+| 6 mVpp margin to the window's edge (mV) | OUT = VREF +- 0.30 V | | 55 (ff_hot_low) | 131 (ff_hot) | schematic, ovr block bench |
+| window response, 50 mV past an edge (us) | | | 1.9 (ff_hot) | 9.8 (ss_cold) | schematic, CI ovr |
+| restore follower offset (mV, project) | rr against VREF at the end of a restore | <= 5 | 0.17 (tt sample) | 2.40 (tt sample) | schematic, CI ovr |
+| INP within 10 mV of VREF in a restore (us) | +-0.3 V and a 1.2 V lead-on step on the electrode | | 70.6 (tt sample) | 83.2 (tt sample) | schematic, CI ovr |
+| restores without a cause (project) | 6 mVpp at 100 Hz and 2 kHz on both channels from before the wake | 0 | 2 (ff_hot) | 6 (ff_hot_low) | extracted, CI restore_false: unmet |
+| restore with a signal present (ms, project) | +50 mV held with 5 mVpp at 100 Hz; to OUT1 within 10 mV of 100 x the input | <= 10 | > 30 at every corner (71 to 73 mV off at 30 ms) | | extracted, CI restore_live: unmet |
 
 **With a large signal present** the restore does not yet do what it should. The release freezes
 the input's value at that instant, up to 100 x (A + |v(t_r)|) at OUT, decaying with R_PR Cf
@@ -468,11 +479,11 @@ N_RDY 16, N_RS 8, N_BST 64, N_FADE 128). Channel 2's power-down (a later step) n
 The logic bench (`rtl/tb_gt_seq.sv`) checks the module against a reference model written apart
 from it: random and directed OVR edges anywhere in the clock period, FR changes, PD at any moment,
 a stopped clock. The reset test (`rtl/tb_gt_seq_reset.sv`) starts every flop at X and at random
-values and asserts PD. CI's seq bench: FIGURE_SEQ (RTL, Icarus). The planted fault seq_release15
-(FS released on the 15th edge) gives tens of thousands of failures.
+values and asserts PD. CI's seq bench: 3,731,426 checks, failures 0, unknown_outputs 0 (RTL, Icarus). The planted fault seq_release15
+(FS released on the 15th edge) gives 63,545 failures.
 
 The flow (`flow/run.sh`) takes gt_seq through the kit's stock OpenROAD flow for sky130hd, with
-CORNERS = slow fast and a 5% derate, on a 70 x 70 um die: FIGURE_FLOW. Each corner is timed alone
+CORNERS = slow fast and a 5% derate, on a 70 x 70 um die: no routing violation; slack 15255.8 ns setup and 0.819 ns hold at the slow corner, 15257.7 ns and 0.189 ns at the fast one; 126 cells. Each corner is timed alone
 by OpenSTA on the final netlist and its SPEF. The flow's final gate netlist, as the kit's
 standard-cell SPICE, sits in the supply bench on the macro's VDD, with CLK32 running, and drives
 FS, RS1 and RS2 from the macro's OVR1 and OVR2 (BST1 and BST2 drive a wire: the macro has no
@@ -602,7 +613,7 @@ output limiter and every shared block stay at the schematic level and are simula
   pseudo-resistor and 10 pF (wells on RAW, so MID sits at RAW) and buffered by a PMOS-input
   follower that serves both channels.
 - **Current budget (tt).** Two OTAs 15.1 uA, follower 0.9 uA, IBIAS 1 uA, divider 0.25 uA, ramp
-  and pseudo-resistor biases 0.2 uA, window comparators and restore followers 0.23 uA: CURRENT_TT
+  and pseudo-resistor biases 0.2 uA, window comparators and restore followers 0.23 uA: 17.76
   uA measured with gt_seq's gates (CI, supply bench, tt).
 
 ## Integration notes
