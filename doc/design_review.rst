@@ -316,8 +316,8 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        READYn. FR = 0 keeps the wake as before and never restores.
      - restore bench, row restore_ms (project), every corner: steps of +50, -50 and +300 mV held
        on ELP1 in one run, whole macro with gt_seq acting
-     - 0.12 to 0.16 ms at tt (<= 2), one restore a step; channel 2 never restores and its READY
-       never falls. CI figures for every corner: README. Extracted OTA core.
+     - 0.157 (ff_hot_low) to 0.177 ms (ss_cold) (<= 2), one restore a step; channel 2 never
+       restores and its READY never falls. Extracted OTA core.
    * - Y2
      - A restore onto VREF moves VREF: INP gives back (Cin + Cg) times its excursion (6 pC for
        300 mV), and gt_buf's ~150 kOhm turns it into millivolts on both channels.
@@ -329,10 +329,12 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        48). Fault restore_on_vref returns INP's switch to VREF.
      - restore bench, row restore_ref (project), every corner; ovr bench, row rr_offset (10
        samples at tt); loop bench, row pm_rr; fault restore_on_vref
-     - VREF and OUT2 - VREF move by at most 0.33 mV at tt (<= 1) through three restores of
-       channel 1, the largest at the +300 mV step's close. The follower sits 0.57 mV from VREF
-       at tt (rr_err_mv; <= 5 over the samples), settles INP within 10 mV in 71 to 78 us, and has
-       59 deg of phase margin (switch open and closed, both channels). Extracted OTA core.
+     - VREF and OUT2 - VREF move by 0.25 (ss_cold) to 0.72 mV (ff_hot) (<= 1) through three
+       restores of channel 1, the largest at the +300 mV step's close. The follower sits at most
+       2.40 mV from VREF over the tt samples (<= 5), settles INP within 10 mV in 71 to 83 us, and
+       has 57.7 to 61.3 deg of phase margin (switch open and closed, both channels). The fault
+       reads 246 to 249 mV. Extracted OTA core; the follower's own rows on its schematic block
+       bench (ovr).
    * - Y3
      - The sequencer's flops against the power-down row: ~23 flops counted naively, up to 133 nA
        by the kit's Liberty leakage.
@@ -341,10 +343,10 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
        READY; 16 flops (11 dfrtp_1, 5 dfstp_1) and the kit's clock gate dlclkp_1 on PD.
      - supply bench, row i_powerdown (gates as the flow's netlist, CLK32 running); seq bench;
        flow bench
-     - The gates draw 1.29 nA at tt in power-down (supply bench) and 13.1 nA in a run of the gates
-       alone at ff_hot (outside CI); the Liberty sums 724 nA for all cells at ff, 100 C (302 for
-       the flops), pessimistic as before. CI figures: README. Channel 2's power-down (PD2) needs
-       a 17th flop: pending (pd2_wake).
+     - The gates draw 12.4 nA at ff_hot in power-down with CLK32 running (supply bench; the macro
+       21.8 nA, <= 100) and 13.1 nA in a run of the gates alone (outside CI); the Liberty sums
+       724 nA for all cells at ff, 100 C (302 for the flops), 30 C hotter than the row. Channel
+       2's power-down (PD2) needs a 17th flop: pending (pd2_wake).
    * - Y4
      - A release with a signal present freezes the input's value and re-triggers the restore in
        a chain.
@@ -381,8 +383,9 @@ row fails or the circuit does not work), *medium* (a row's margin or a stated bu
      - Each edge compares two differences, (OUT - th) against (VREF - RAW) and (tl - OUT) against
        (RAW - VREF), so the edges are VREF +- (th - RAW), wherever VREF lags.
      - ovr bench, row ovr_edge (project; 10 samples at tt), every corner
-     - Edges 404.8 and -405.5 mV at tt against +-400 (error 5.5 mV, <= 30), 6 mVpp never trips
-       (95.8 mV to spare). No run steps VDD: pending (ovr_vdd_step).
+     - Edges 404.8 and -405.5 mV at tt against +-400; the worse edge within 19.9 mV over the tt
+       samples (<= 30); 6 mVpp never trips (91 to 99 mV to spare over the samples). Schematic of
+       gt_ovr in its block bench. No run steps VDD: pending (ovr_vdd_step).
    * - Y8
      - The ADC's sampling kick is unstated.
      - medium

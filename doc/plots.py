@@ -41,7 +41,7 @@ def _finish(fig, a, png, xlabel, ylabel, title, legend=7, which="both"):
 
 
 def function(dat, png):
-    d = wavefile.read(dat, columns=["time", "vout1", "vout2", "vref", "fs", "pd", "fsg", "rdy"])
+    d = wavefile.read(dat, columns=["time", "vout1", "vout2", "vref", "fs", "pd", "fsg", "rdy1"])
     t = d["time"] * 1e3
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     a1.plot(t, d["vout1"], lw=0.8, label="OUT1")
@@ -49,12 +49,12 @@ def function(dat, png):
     a1.plot(t, d["vref"], lw=0.8, ls="--", label="VREF")
     a1.set_ylabel("V")
     a1.legend(loc="lower right")
-    a1.set_title("Wake-up, then a 1 kHz burst (2 mVpp on channel 1, 1 mVpp in antiphase on channel 2),\n"
-                 "whole circuit, extracted OTA core, tt (function bench; doc/plots.py)", fontsize=9)
+    a1.set_title("Wake-up with fast restore on, then a 1 kHz burst after READY (2 mVpp on channel 1, 1 mVpp in\n"
+                 "antiphase on channel 2), whole circuit, extracted OTA core, tt (function bench; doc/plots.py)", fontsize=9)
     a2.plot(t, d["pd"], lw=0.8, label="PD")
     a2.plot(t, d["fs"], lw=0.8, label="FS (gt_seq)")
     a2.plot(t, d["fsg"], lw=0.8, label="switch gate (gt_ramp)")
-    a2.plot(t, d["rdy"], lw=0.8, ls="--", label="READY")
+    a2.plot(t, d["rdy1"], lw=0.8, ls="--", label="READY1")
     a2.set_ylabel("V")
     a2.set_xlabel("time (ms)")
     a2.legend(loc="center right", fontsize=7)
@@ -94,19 +94,19 @@ def psrr(dat, png):
 
 
 def timing(dat, png):
-    d = wavefile.read(dat, columns=["time", "pd", "clk32", "fs", "fsg", "rdy"])
+    d = wavefile.read(dat, columns=["time", "pd", "clk32", "fs", "fsg", "rdy1"])
     t = d["time"] * 1e3
-    keep = t <= 1.3
+    keep = t <= 7.0
     fig, a = plt.subplots(figsize=(7, 2.6))
     vdd = max(d["pd"].max(), d["clk32"].max())
-    for k, (name, label) in enumerate((("rdy", "READY"), ("fsg", "switch gate"), ("fs", "FS"),
+    for k, (name, label) in enumerate((("rdy1", "READY1"), ("fsg", "switch gate"), ("fs", "FS"),
                                        ("clk32", "CLK32"), ("pd", "PD"))):
         a.plot(t[keep], 1.4 * k + d[name][keep] / vdd, lw=0.8)
-        a.text(-0.02, 1.4 * k + 0.3, label, ha="right", fontsize=7)
+        a.text(-0.1, 1.4 * k + 0.3, label, ha="right", fontsize=7)
     a.set_yticks([])
-    a.set_xlim(-0.25, 1.3)
+    a.set_xlim(-1.2, 7.0)
     a.set_xlabel("time (ms)")
-    a.set_title("Wake-up timing, whole circuit with gt_seq, tt (function bench; doc/plots.py)", fontsize=9)
+    a.set_title("Wake-up timing with fast restore on (FR = 1), whole circuit with gt_seq, tt (function bench; doc/plots.py)", fontsize=9)
     a.grid(alpha=0.3, axis="x")
     fig.tight_layout()
     fig.savefig(png, dpi=80)

@@ -197,13 +197,13 @@ pseudo-resistor bias replica on its own OUT (gb1, gb2), and its own output limit
 
 | figure | conditions | least | greatest | source, run |
 |---|---|---|---|---|
-| crosstalk at 1 kHz, input-referred (dB, project row >= 80) | one channel driven, the other's electrodes quiet through their 10 kOhm; VDD and VSS each fed through 10 Ohm; the worse direction | 115.5 (ff_hot_low sample) | 151.1 (ss_cold sample) | extracted, CI ac; corners-mismatch |
-| gain match at 1 kHz, channel 1 - channel 2 (dB) | | -0.039 (ff_hot_low sample) | +0.040 (ff_hot_low sample) | extracted, CI ac; corners-mismatch |
-| VREF shift, channel 1 held at a rail for 10 ms (mV, project row <= 1) | 20 mV differential step of either sign on channel 1 | 0.13 (ss_cold) | 0.25 (ff_hot) | extracted, CI overload |
-| channel 2's OUT2 - VREF meanwhile (mV) | channel 2 quiet, amplifying | 0.13 (ss_cold) | 0.30 (ff_hot) | extracted, CI overload |
-| VREF's largest excursion at a 1.2 V lead-on step (mV) | ELP1 from 0.3 to 1.5 V | 342 (ss_cold) | 481 (ff_hot_low) | extracted, CI overload |
-| channel 2 back within 1 mV after the lead-on step (ms) | | 0.25 (tt) | 0.26 (ff_hot_low) | extracted, CI overload |
-| channel 1 back within 10 mV after a 10 ms overload (ms) | +20 mV / -20 mV, 10 ms | <= 0.1 (every corner and sign but one) | 13.7 (ff_hot_low, -20 mV) | extracted, *recovery-long* |
+| crosstalk at 1 kHz, input-referred (dB, project row >= 80) | one channel driven, the other's electrodes quiet through their 10 kOhm; VDD and VSS each fed through 10 Ohm; the worse direction | 122.1 (tt sample) | 145.9 (tt sample) | extracted, CI ac |
+| gain match at 1 kHz, channel 1 - channel 2 (dB) | | -0.004 (tt sample) | +0.014 (tt sample) | extracted, CI ac |
+| VREF shift, channel 1 held at a rail for 10 ms (mV, project row <= 1) | 20 mV differential step of either sign on channel 1, FR = 0 (no restore) | 0.009 (ss_cold) | 0.019 (ff_hot) | extracted, CI overload |
+| channel 2's OUT2 - VREF meanwhile (mV) | channel 2 quiet, amplifying | 0.009 (ss_cold) | 0.026 (ff_hot_low) | extracted, CI overload |
+| VREF's largest excursion at a 1.2 V lead-on step (mV) | ELP1 from 0.3 to 1.5 V | 326 (ss_cold) | 427 (ff_hot) | extracted, CI overload |
+| channel 2 back within 1 mV after the lead-on step (ms) | | 0.20 (ff_hot_low) | 0.21 (ss_cold) | extracted, CI overload |
+| channel 1 back within 10 mV after a 10 ms overload (ms) | +20 mV / -20 mV, 10 ms, FR = 0 | <= 0.1 (every corner and sign but one) | 13.7 (ff_hot_low, -20 mV) | extracted, *recovery-long* (before fast restore) |
 
 **An overloaded channel.** A railed OUT sits in the well of its switch's output-side device, so
 that device's junction, and at 70 C its channel, would pass current into whatever holds the well.
@@ -220,8 +220,8 @@ its pseudo-resistor's VREF-side wells conduct: VREF moves by up to 0.48 V for ab
 the other channel's OUT2 - VREF with it. Read the other channel's samples from that window as
 invalid.
 
-**Supply current by block** (CI, supply bench, tt; each block's supply through its own 0 V source
-in a copy of the top level, build/bench/gulltail_metered.spice):
+**Supply current by block** (CI, supply bench, tt, FR = 1; each block's supply through its own 0 V
+source in a copy of the top level, build/bench/gulltail_metered.spice; power-down at ff_hot):
 
 | block | active (uA) | power-down at ff_hot (nA) |
 |---|---|---|
@@ -231,10 +231,11 @@ in a copy of the top level, build/bench/gulltail_metered.spice):
 | gt_bias (from VDD) | 0.00 | 1.95 |
 | IBIAS pin | 1.00 | 0.06 |
 | gt_div | 0.25 | 0.00 |
-| gt_ramp | 0.10 | 0.00 |
+| gt_ovr, each (window comparator, restore follower) | 0.12 | 0.74 |
+| gt_ramp | 0.13 | 0.00 |
 | gt_prb | 0.09 | 0.01 |
-| gt_seq's gates (CLK32 running) | 0.01 | 19.48 |
-| **whole macro** | **17.49** | **27.39** |
+| gt_seq's gates (CLK32 running) | 0.02 | 12.38 |
+| **whole macro** | **17.76** | **21.76** |
 
 ## Fast restore
 
@@ -550,20 +551,17 @@ estimate, and ten samples do not reach the tails.
 
 ## Power-down current
 
-In power-down, CI's supply bench reads 27.4 nA at ff_hot (VDD pin plus IBIAS pin; 6.6 nA at tt).
+In power-down, CI's supply bench reads 21.8 nA at ff_hot (VDD pin plus IBIAS pin; 1.4 nA at tt).
 The bench runs the extracted OTA core in both channels and every other block from its schematic.
 gt_seq's gates sit on the macro's VDD, as the flow's final netlist in the kit's standard-cell
-SPICE, with CLK32 running: 19.5 nA of the 27.4 (the table in "Two channels on one reference" has
-each block's share). A run of the gates alone at ff_hot, outside CI, on the one-channel circuit
-before the change, split theirs into about 17 nA from the clock switching and 1.7 to 1.9 nA of
-leakage with the clock stopped.
+SPICE, with CLK32 running: 12.4 nA of the 21.8 (the table in "Two channels on one reference" has
+each block's share). With its 16 flops gt_seq now gates CLK32 with PD through the kit's clock
+gate, so in power-down no flop is clocked; a run of the gates alone at ff_hot, outside CI, read
+13.1 nA with CLK32 running and 6.5 nA with it stopped.
 
-The kit's Liberty gives these cells about 20 times more leakage at ff, 100 C, 1.95 V than its
-SPICE models do there (454 nW against 21 to 24 nW). The cells' SPICE has no junction areas, but
-adding estimated ones moved the gates' leakage by under 1% at ff_hot. If the Liberty figure is the
-true one, the gates leak about 35 nA at 70 C, and the total is about 62 nA, still inside 100 nA.
-If you need a lower figure, gate CLK32 with PD outside the macro: that takes out the 17 nA of
-switching.
+The kit's Liberty gives these cells far more leakage at ff, 100 C, 1.95 V than its SPICE models do
+at 70 C: 724 nA for all 126 cells, 302 nA for the flops. That corner is 30 C hotter than the
+specification's; the supply bench, on the kit's SPICE models at ff_hot, is what the row judges.
 
 ## Layout
 
