@@ -82,9 +82,10 @@ Each with its run in `doc/failures.md` and the review table `doc/design_review.r
   replica at 1 nA, `kc`). An output limiter in each channel keeps a railed OUT ~0.45 V under VDD,
   where the switch's output-side device stays off. A channel held at a rail moves VREF, and the
   other channel's output with it, by under 0.3 mV (overload bench, row ref_overload), and is back
-  at VREF within 0.1 ms of a 10 ms overload's end (13.7 ms after a negative one at ff_hot_low;
-  `make recovery-long`). The switches' clamp now returns that current to the channel's restore
-  follower, not to VREF.
+  at VREF within 0.1 ms of a 10 ms overload's end (after a negative one at ff_hot_low, OUT is
+  left about 10 mV from VREF, decaying with R_PR Cf, and takes more than 10 ms to come within
+  10 mV; 13.7 ms on the macro before fast restore, `make recovery-long`). The switches' clamp
+  now returns that current to the channel's restore follower, not to VREF.
 - **Fast restore that leaves the reference alone.** A restore returns INP to rrn, a copy of VREF
   from a follower that runs whenever PD = 0 and reads VREF through an RC; a closing switch's edge
   and a railed OUT's junction current go into that follower. gt_ovr's window edges compare two
@@ -136,7 +137,7 @@ crossings, the model's parameters and the estimates.
 | restore_ref (project, mV) | <= 1 | 0.25 (ss_cold) | 0.72 (ff_hot) | extracted, restore |
 | pm_rr (project, deg; the restore followers) | >= 45 | 57.7 (ff_hot_low) | 61.3 (ff_hot) | extracted, loop |
 | ovr_edge (project, mV) | <= 30 | 7.3 (tt sample) | 19.9 (tt sample) | schematic, ovr |
-| ovr_response (project, us) | <= 15 | RESP_LO | RESP_HI | schematic, ovr |
+| ovr_response (project, us) | <= 15 | 1.9 (ff_hot) | 9.8 (ss_cold) | schematic, ovr |
 | rr_offset (project, mV) | <= 5 | 0.17 (tt sample) | 2.40 (tt sample) | schematic, ovr |
 | restore_false (project), unmet, pending | 0 | 2 (ff_hot) | 6 (ff_hot_low) | extracted, restore_false |
 | restore_live (project, ms), unmet, pending | <= 10 | > 30 at every corner (the bench's span; 71 to 73 mV off at its end) | | extracted, restore_live |

@@ -79,9 +79,9 @@ CLK32, PD, FR, OVR1, OVR2 -gt_seq (SystemVerilog)- FS, RS1, RS2, (BST1, BST2), R
 | FR | in | 1.8 V logic, 1 = fast restore (the product's mode); 0 = the wake of the specification and no restore. Sampled at the wake's 15th edge and at each edge when a channel leaves its window |
 | READY1, READY2 | out | 1.8 V logic (sky130_fd_sc_hd outputs); READYn = 1 while channel n's samples are valid: from 192 edges after FS (FR = 1, ~6.3 ms after PD falls) or 16 edges after FS (FR = 0, 945 to 977 us), and again after each restore |
 
-The analog macro `gulltail` (design/gulltail.spice) has the ports `vdd vss elp1 eln1 out1 elp2
-eln2 out2 vref ibias pd fs rs1 rs2 bst1 bst2 ovr1 ovr2`: gt_seq drives fs, rsn and bstn, reads
-ovrn, and gives you READY1 and READY2.
+The analog macro `gulltail` (design/gulltail.spice) has the 16 ports `vdd vss elp1 eln1 out1
+elp2 eln2 out2 vref ibias pd fs rs1 rs2 ovr1 ovr2`: gt_seq drives fs and rsn, reads ovrn, and
+gives you READY1 and READY2. Its BST1 and BST2 outputs connect to nothing.
 
 ## Modes and wake-up timing
 
@@ -211,9 +211,10 @@ The switch's clamp to VREF therefore carries at most ~1 nA (its gate is a replic
 joins the well only once the switch has let go. An output limiter in each channel keeps a railed
 OUT ~0.45 V under VDD (OUT1 reached 1.13 V at ff_hot_low and 1.49 V at ff_hot in the overload
 bench), so the output-side device stays off and the channel's own inputs stay clean: the channel
-recovers within 0.1 ms of the overload's end (13.7 ms after a negative one at ff_hot_low). The
-limiter costs headroom at low supply: the model's upper limit of OUT - VREF is 0.51 V at
-ff_hot_low.
+recovers within 0.1 ms of the overload's end (after a negative one at ff_hot_low, OUT is left
+about 10 mV from VREF, decaying with R_PR Cf, and takes more than 10 ms to come within 10 mV;
+13.7 ms on the macro before fast restore). The limiter costs headroom at low supply: the
+model's upper limit of OUT - VREF is 0.51 V at ff_hot_low.
 
 **A lead-on step** lifts the electrode's input node above VDD for a moment, and the junctions of
 its pseudo-resistor's VREF-side wells conduct: VREF moves by up to 0.48 V for about 0.1 ms, and
@@ -638,8 +639,10 @@ output limiter and every shared block stay at the schematic level and are simula
 - **OUT1, OUT2.** Each drives your ADC's 2 pF sampling capacitor and is pulled to VSS in
   power-down. The linear range about VREF is vlo to vhi in the model's table (0.51 V above VREF at
   ff_hot_low, the least). A channel driven to a rail stays ~0.45 V under VDD and is back within
-  10 mV of VREF within 0.1 ms of a 10 ms overload's end (13.7 ms after a negative one at
-  ff_hot_low; *recovery-long*); the other channel and VREF move by under 0.3 mV meanwhile.
+  10 mV of VREF within 0.1 ms of a 10 ms overload's end (after a negative one at ff_hot_low,
+  OUT is left about 10 mV from VREF, decaying with R_PR Cf, and takes more than 10 ms to come
+  within 10 mV; 13.7 ms on the macro before fast restore, *recovery-long*); the other channel and
+  VREF move by under 0.3 mV meanwhile.
 - **The model.** One channel's, fitted per corner by `signoff sim signoff/gulltail.toml model
   --corner C`, which leaves params.json and gt_amp.osdi in its run folder. See "The model" for its
   card and its limits. Instantiate it once a channel; the crosstalk and shared-reference effects
