@@ -84,8 +84,8 @@ Each with its run in `doc/failures.md` and the review table `doc/design_review.r
   other channel's output with it, by under 0.3 mV (overload bench, row ref_overload), and is back
   at VREF within 0.1 ms of a 10 ms overload's end (after a negative one at ff_hot_low, OUT is
   left about 10 mV from VREF, decaying with R_PR Cf, and takes more than 10 ms to come within
-  10 mV; 13.7 ms on the macro before fast restore, `make recovery-long`). The switches' clamp
-  now returns that current to the channel's restore follower, not to VREF.
+  10 mV; 13.7 ms on the macro before fast restore, extracted OTA core, `make recovery-long`).
+  The switches' clamp now returns that current to the channel's restore follower, not to VREF.
 - **Fast restore that leaves the reference alone.** A restore returns INP to rrn, a copy of VREF
   from a follower that runs whenever PD = 0 and reads VREF through an RC; a closing switch's edge
   and a railed OUT's junction current go into that follower. gt_ovr's window edges compare two

@@ -213,8 +213,8 @@ OUT ~0.45 V under VDD (OUT1 reached 1.13 V at ff_hot_low and 1.49 V at ff_hot in
 bench), so the output-side device stays off and the channel's own inputs stay clean: the channel
 recovers within 0.1 ms of the overload's end (after a negative one at ff_hot_low, OUT is left
 about 10 mV from VREF, decaying with R_PR Cf, and takes more than 10 ms to come within 10 mV;
-13.7 ms on the macro before fast restore). The limiter costs headroom at low supply: the
-model's upper limit of OUT - VREF is 0.51 V at ff_hot_low.
+13.7 ms on the macro before fast restore, extracted OTA core, *recovery-long*). The limiter
+costs headroom at low supply: the model's upper limit of OUT - VREF is 0.51 V at ff_hot_low.
 
 **A lead-on step** lifts the electrode's input node above VDD for a moment, and the junctions of
 its pseudo-resistor's VREF-side wells conduct: VREF moves by up to 0.48 V for about 0.1 ms, and
@@ -641,8 +641,8 @@ output limiter and every shared block stay at the schematic level and are simula
   ff_hot_low, the least). A channel driven to a rail stays ~0.45 V under VDD and is back within
   10 mV of VREF within 0.1 ms of a 10 ms overload's end (after a negative one at ff_hot_low,
   OUT is left about 10 mV from VREF, decaying with R_PR Cf, and takes more than 10 ms to come
-  within 10 mV; 13.7 ms on the macro before fast restore, *recovery-long*); the other channel and
-  VREF move by under 0.3 mV meanwhile.
+  within 10 mV; 13.7 ms on the macro before fast restore, extracted OTA core, *recovery-long*);
+  the other channel and VREF move by under 0.3 mV meanwhile.
 - **The model.** One channel's, fitted per corner by `signoff sim signoff/gulltail.toml model
   --corner C`, which leaves params.json and gt_amp.osdi in its run folder. See "The model" for its
   card and its limits. Instantiate it once a channel; the crosstalk and shared-reference effects
